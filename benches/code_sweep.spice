@@ -1,0 +1,68 @@
+* PALTRA code sweep
+.control
+set lvl = "$&vddc"
+let f0 = vector(16)
+let bw = vector(16)
+let peak = vector(16)
+let drive = vector(16)
+let failed = 0
+let code = 0
+
+* check the bias released at the operating point
+op
+if v(xdut.ready) < vddc/2
+  echo "error: ready is low at the operating point"
+  let const.failed = 1
+end
+destroy
+
+* sweep every code
+while code < 16
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8)
+  set b0 = "$&bit0"
+  set b1 = "$&bit1"
+  set b2 = "$&bit2"
+  set b3 = "$&bit3"
+  alter vcode0 dc = $b0*$lvl
+  alter vcode1 dc = $b1*$lvl
+  alter vcode2 dc = $b2*$lvl
+  alter vcode3 dc = $b3*$lvl
+  ac dec 2000 100k 700k
+  let gain = vm(vbp)/vm(vin)
+  let gainsource = vm(vbp)/vm(sig)
+  let gmax = 0
+  let gsource = 0
+  let flow = 0
+  let fhigh = 0
+  meas ac gmax max gain
+  meas ac gsource max gainsource
+  let edge = gmax/sqrt(2)
+  meas ac flow when gain=edge rise=1
+  meas ac fhigh when gain=edge fall=last
+  if (flow <= 0) | (fhigh <= flow) | (gsource <= 0)
+    echo "error: no -3 dB edges at code $&code"
+    let const.failed = 1
+  else
+    let const.f0[code] = sqrt(flow*fhigh)
+    let const.bw[code] = fhigh - flow
+    let const.peak[code] = gmax
+    let const.drive[code] = gsource
+  end
+  destroy
+  let const.code = code + 1
+end
+setplot const
+
+* best code for 250 kHz
+let best = 0
+let k = 0
+while k < 16
+  if abs(f0[k] - 250e3) < abs(f0[best] - 250e3)
+    let best = k
+  end
+  let k = k + 1
+end
+.endc

@@ -1,0 +1,277 @@
+PALTRA otra: transresistance, input resistance, headroom and supply current
+.include circuit/paltra_otra.spice
+
+* supplies, common mode and bias sinks
+vsupplyint vddint 0 {vdd}
+vsupplysum vddsum 0 {vdd}
+vsupplysleep vddsleep 0 {vdd}
+vmid mid 0 {vdd/2}
+rvcm mid vcm 1k
+cvcm vcm 0 100n
+vmidsleep midsleep 0 {vdd/2}
+rvcmsleep midsleep vcmsleep 1k
+cvcmsleep vcmsleep 0 100n
+vawake pdawake 0 0
+vawakeb pdbawake 0 {vdd}
+vsleep pdsleep 0 {vdd}
+vsleepb pdbsleep 0 0
+isinkint ibint 0 2u
+isinksum ibsum 0 2u
+
+* integrator position, OTRA 1 loads
+xint inpint innint outint compint vcm ibint pdawake pdbawake vddint 0 paltra_otra
+vsenseintp netpint inpint 0
+vsenseintn netnint innint 0
+raint netpint vcm 141k
+rbint netnint vcm 70.2k
+vprobeint outint fbint dc 0 ac 0
+iprobeint 0 outint dc 0 ac 0
+c1int fbint netnint 10p
+rqint fbint netnint 564k
+ccint compint outint 2p
+rloadint outint vcm 13k
+cloadint outint 0 2p
+iinjintp 0 injint dc 0 ac 0
+vinjint injint netpint 0
+fcommonint 0 netnint vinjint 0
+iinjintn 0 injintn dc 0 ac 0
+vinjintn injintn netnint 0
+
+* summer position, OTRA 3 loads
+xsum inpsum innsum outsum compsum vcm ibsum pdawake pdbawake vddsum 0 paltra_otra
+vsensesump vcm inpsum 0
+vsensesumn netnsum innsum 0
+rinsum netnsum vcm 100k
+rbanksum netnsum vcm 100k
+vprobesum outsum fbsum dc 0 ac 0
+iprobesum 0 outsum dc 0 ac 0
+r2sum fbsum netnsum 50k
+ccsum compsum outsum 0.2p
+rloadsum outsum vcm 13k
+cloadsum outsum 0 2p
+iinjsumn 0 injsum dc 0 ac 0
+vinjsum injsum netnsum 0
+
+* asleep, summer loads
+xsleep inpsleep innsleep outsleep compsleep vcmsleep ibsleep pdsleep pdbsleep vddsleep 0 paltra_otra
+vsensesleepp vcmsleep inpsleep 0
+rinsleep innsleep vcmsleep 100k
+r2sleep outsleep innsleep 50k
+ccsleep compsleep outsleep 0.2p
+rloadsleep outsleep vcmsleep 13k
+cloadsleep outsleep 0 2p
+
+.control
+let failed = 0
+let missing = -1e30
+let linerr = missing
+let rinmax = missing
+let headroom = 1e30
+let idd_ua = missing
+let rm0int = missing
+let rm0sum = missing
+let rinintn = missing
+let rinintp = missing
+
+* operating point headroom
+op
+foreach dev xnref xnnbias xnpcas xnncas xnp1 xnn1 xnsinkp1 xnsinkn1 xnmirrorc xnmirror xnsinkc xnsink xnout
+  foreach pos xint xsum
+    let margin = @m.{$pos}.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$pos}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    if margin < headroom
+      let const.headroom = margin
+    end
+  end
+end
+foreach dev xpbias1 xpref xpnbias xpnbiasc xppcas xpncas xpsourcep xpsourcen xpfoldp xpfoldn xpout
+  foreach pos xint xsum
+    let margin = @m.{$pos}.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.{$pos}.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+    if margin < headroom
+      let const.headroom = margin
+    end
+  end
+end
+let headroom_mv = headroom*1000
+let offset_int_mv = (v(outint) - v(vcm))*1000
+let offset_sum_mv = (v(outsum) - v(vcm))*1000
+let reference_ua = @m.xsum.xnref.msky130_fd_pr__nfet_01v8[id]*1e6
+echo "headroom_mv = $&headroom_mv"
+echo "reference_ua = $&reference_ua"
+echo "out_offset_int_mv = $&offset_int_mv"
+echo "out_offset_sum_mv = $&offset_sum_mv"
+
+* supply current awake and asleep
+tran 10n 4u
+let idd_int = missing
+let idd_sum = missing
+let idd_sleep = missing
+meas tran idd_int avg i(vsupplyint) from=3u to=4u
+meas tran idd_sum avg i(vsupplysum) from=3u to=4u
+let icm_sleep = missing
+meas tran idd_sleep avg i(vsupplysleep) from=3u to=4u
+meas tran icm_sleep avg i(vmidsleep) from=3u to=4u
+if (idd_int = missing) or (idd_sum = missing) or (idd_sleep = missing) or (icm_sleep = missing)
+  echo "error: supply current not measured"
+  let const.failed = 1
+end
+let const.idd_ua = -idd_int*1e6
+if -idd_sum*1e6 > idd_ua
+  let const.idd_ua = -idd_sum*1e6
+end
+let idd_sleep_na = -idd_sleep*1e9
+echo "idd_ua = $&idd_ua"
+let icm_sleep_na = -icm_sleep*1e9
+echo "idd_sleep_na = $&idd_sleep_na"
+echo "vcm_sleep_na = $&icm_sleep_na"
+
+* integrator, current into the n network
+alter iinjintn acmag = 1
+ac dec 20 0.01 1g
+let rmint = re((v(outint) - v(vcm))/(i(vsenseintp) - i(vsenseintn)))
+let rm0intmeas = missing
+meas ac rm0intmeas find rmint at=0.01
+let const.rm0int = rm0intmeas
+alter iinjintn acmag = 0
+
+* integrator, current into the p network
+* The loop returns the same current through the n pin, so both pins are measured in one run.
+alter iinjintp acmag = 1
+ac lin 1 250e3 250e3
+let rinintp = re((v(inpint) - v(vcm))/i(vsenseintp))
+let rinintn = re((v(innint) - v(vcm))/i(vsenseintn))
+let const.rinintp = rinintp
+let const.rinintn = rinintn
+alter iinjintp acmag = 0
+
+* summer, current into the n network
+alter iinjsumn acmag = 1
+ac dec 20 0.01 1g
+let rmsum = re((v(outsum) - v(vcm))/(i(vsensesump) - i(vsensesumn)))
+let rm0summeas = missing
+meas ac rm0summeas find rmsum at=0.01
+let const.rm0sum = rm0summeas
+alter iinjsumn acmag = 0
+if (rm0int = missing) or (rm0sum = missing) or (rinintn = missing) or (rinintp = missing)
+  echo "error: transresistance or input resistance not measured"
+  let const.failed = 1
+end
+
+* loop gain by double injection, voltage run
+alter vprobeint acmag = 1
+alter vprobesum acmag = 1
+ac dec 40 1e3 1g
+let tvint = -v(outint)/v(fbint)
+let tvsum = -v(outsum)/v(fbsum)
+set voltageplot = $curplot
+alter vprobeint acmag = 0
+alter vprobesum acmag = 0
+
+* current run
+alter iprobeint acmag = 1
+alter iprobesum acmag = 1
+ac dec 40 1e3 1g
+let tiint = -(i(vprobeint) - 1)/i(vprobeint)
+let tisum = -(i(vprobesum) - 1)/i(vprobesum)
+alter iprobeint acmag = 0
+alter iprobesum acmag = 0
+let tint = ({$voltageplot}.tvint*tiint - 1)/({$voltageplot}.tvint + tiint + 2)
+let tsum = ({$voltageplot}.tvsum*tisum - 1)/({$voltageplot}.tvsum + tisum + 2)
+let tintdb = db(tint)
+let tsumdb = db(tsum)
+let tintph = cph(tint)*180/pi
+let tsumph = cph(tsum)*180/pi
+
+* unity crossing above 1 MHz and its phase
+let fcint = missing
+let fcsum = missing
+meas ac fcint when tintdb=0 fall=last from=1e6
+meas ac fcsum when tsumdb=0 fall=last from=1e6
+if (fcint = missing) or (fcsum = missing)
+  echo "error: no unity crossing above 1 MHz"
+  let const.failed = 1
+else
+  let phint = missing
+  let phsum = missing
+  meas ac phint find tintph at=fcint
+  meas ac phsum find tsumph at=fcsum
+  if (phint = missing) or (phsum = missing)
+    echo "error: loop phase not measured"
+    let const.failed = 1
+  end
+  let pm_int = 180 + phint
+  let pm_sum = 180 + phsum
+  let fcint_mhz = fcint/1e6
+  let fcsum_mhz = fcsum/1e6
+  echo "pm_int_deg = $&pm_int"
+  echo "pm_sum_deg = $&pm_sum"
+  echo "fc_int_mhz = $&fcint_mhz"
+  echo "fc_sum_mhz = $&fcsum_mhz"
+end
+
+* output swing in the integrator, 13 kOhm load, 0.45 to 1.35 V
+dc iinjintn -1.4u 1.4u 0.01u
+let slope = deriv(v(outint))/deriv(i(vinjintn))
+let v0 = missing
+let slope0 = missing
+meas dc v0 find v(outint) at=0
+meas dc slope0 find slope at=0
+if (v0 = missing) or (slope0 = missing)
+  echo "error: output swing not measured"
+  let const.failed = 1
+else
+  let window = (v(outint) ge 0.45) and (v(outint) le 1.35)
+  let const.linerr = vecmax(abs(v(outint) - v0 - slope0*i(vinjintn))*window)
+  if (vecmin(v(outint)) > 0.45) or (vecmax(v(outint)) < 1.35)
+    echo "error: integrator output does not reach 0.45 to 1.35 V"
+    let const.failed = 1
+  end
+end
+
+* output range in the summer, 13 kOhm and R2 together
+dc iinjsumn -16u 16u 0.2u
+let outmin = vecmin(v(outsum))
+let outmax = vecmax(v(outsum))
+echo "out_min_sum_v = $&outmin"
+echo "out_max_sum_v = $&outmax"
+
+* common input current of 6 uA into both integrator pins, no clipping
+alter fcommonint gain = 1
+dc iinjintp -6.5u 6.5u 0.25u
+let rinsignal = deriv(v(inpint) - v(vcm))/deriv(i(vsenseintp))
+let const.rinmax = vecmax(rinsignal)
+let inputmove = vecmax(abs(v(inpint) - v(vcm)))*1000
+let ipmin = vecmin(i(vsenseintp))*1e6
+let ipmax = vecmax(i(vsenseintp))*1e6
+echo "input_current_min_ua = $&ipmin"
+echo "input_current_max_ua = $&ipmax"
+echo "input_move_6ua_mv = $&inputmove"
+alter fcommonint gain = 0
+
+* figures
+if failed = 0
+  let rm0_mohm = rm0int/1e6
+  if rm0sum/1e6 < rm0_mohm
+    let rm0_mohm = rm0sum/1e6
+  end
+  let rin_ohm = rinintp
+  if rinintn > rin_ohm
+    let rin_ohm = rinintn
+  end
+  let rin_mismatch_pct = 200*abs(rinintp - rinintn)/(rinintp + rinintn)
+  let rm0_int_mohm = rm0int/1e6
+  let rm0_sum_mohm = rm0sum/1e6
+  echo "rm0_mohm = $&rm0_mohm"
+  echo "rm0_int_mohm = $&rm0_int_mohm"
+  echo "rm0_sum_mohm = $&rm0_sum_mohm"
+  echo "rin_ohm = $&rin_ohm"
+  echo "rin_p_ohm = $&rinintp"
+  echo "rin_n_ohm = $&rinintn"
+  echo "rin_mismatch_pct = $&rin_mismatch_pct"
+  let linerr_mv = linerr*1000
+  echo "out_lin_err_mv = $&linerr_mv"
+  echo "rin_6ua_max_ohm = $&rinmax"
+else
+  echo "error: otra bench incomplete, figures withheld"
+end
+.endc
+.end
