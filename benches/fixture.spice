@@ -8,7 +8,7 @@ cvcm vcm 0 100n
 vrefsupply refsupply 0 {vdd}
 iref refsupply ibias 1u
 rref refsupply ibias 50meg
-cref ibias 0 1p
+cref ibias 0 0.2p
 
 * code pins, static levels through 1 kOhm
 vcode0 codesrc0 0 0

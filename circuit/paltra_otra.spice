@@ -15,7 +15,10 @@ xnnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=1
 * fold cascode bias
 xppcastop pstack pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets about 0.2 V across the input sources
 xppcas pcas pcas pstack vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same density as the fold devices
-xnpcas pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink unit, 1 uA
+xnpcas pcas pcassink vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink unit, 1 uA
+* The sink has its own diode so that pcas never waits on nbias, which waits on pcas.
+xppcassink pcassink ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source unit, 1 uA
+xnpcassink pcassink pcassink vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink unit diode
 
 * mirror cascode bias
 xpncas ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source unit, 1 uA
@@ -69,6 +72,17 @@ xnsink sinklow mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 p
 xnout out comp vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ gm near 1 mS for the output pole, sinks 85 uA at 0.45 V
 xpout out ib vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 ad=111.4 as=111.4 pd=768.6 ps=768.6 $ 43 uA, sources 41.5 uA into 13 kOhm at 1.35 V and 1.62 V supply
 
+* start-up boost
+* The ib line carries about 12 pF of PMOS gate, which 2 uA alone would slew from vdd in 6 us. Until the sink
+* bias wakes, det stays high and xboost pulls ib down, then xdetn takes det low and the boost ends.
+xdetp1 det vss detmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, two in series for under 1 uA at ff_hot
+xdetp2 detmid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
+xdetn1 det nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink unit, trips at a fraction of final bias
+xdetn2 det nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink unit
+xdetn3 det nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink unit
+xboost ib det boostlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA, slews ib in 0.5 us
+xboosten boostlow pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no boost in power-down
+
 * power-down clamps
 * The bias block cuts the ib sink in power-down, so these only hold gates at the rail that turns their devices off.
 xsib ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
@@ -77,6 +91,7 @@ xsdrainp drainp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xsdrainn drainn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xsgate gate pd vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the common gate to vcm, not vss, so the reference device body diode stays off
 xsnbias nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xspcassink pcassink pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xsncas ncas pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xsmirror mirror pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
 xscomp comp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
