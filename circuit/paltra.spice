@@ -13,7 +13,7 @@ xrin4 rin34 n3 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
 xr21 fb3 r212 vss sky130_fd_pr__res_high_po w=0.69 l=51.75 $ R2 49.8k, R2 Rb/Ra = 1.0875 bank units
 xr22 r212 n3 vss sky130_fd_pr__res_high_po w=0.69 l=51.75
 xbank vlp n3 code0 code1 code2 code3 vdd vss paltra_bank
-xcc3 comp3 vsum sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ Cc3 0.2 pF, summer loop margin
+xcc3 comp3 vsum sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ Cc3 0.3 pF, summer margin at code 0 and ff_hot
 
 * band-pass integrator, OTRA 1
 xotra1 p1 n1 vbp comp1 vcm ib1 pd pdb vdd vss paltra_otra
@@ -23,7 +23,7 @@ xra3 ra23 ra34 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
 xra4 ra34 ra45 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
 xra5 ra45 ra56 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
 xra6 ra56 p1 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xca p1 vsum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ Ca, Ra Ca = R2 Cc3 cancels summer lag
+xca p1 vsum sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ Ca, Ra Ca = R2 Cc3 cancels summer lag
 xcx1a p1 vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Cx1 6.45 pF, cancels the C1 lead through r_in
 xcx1b p1 vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcx1c p1 vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
