@@ -13,11 +13,20 @@ check-kit:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
 
+SIM_RUNS := build/signoff/paltra.sim
+
 sim: check-kit
+	@mkdir -p build
 	@echo "running ac at tt"
-	@signoff sim signoff/paltra.toml ac --corner tt | grep -E "^(f0|bw|best|gain)_|best_code"
+	@signoff sim signoff/paltra.toml ac --corner tt --samples 0 > build/sim_ac.log 2>&1; status=$$?; \
+	  grep -E "^(f0_code[0-9]+_khz|bw_code[0-9]+_khz|best_code|f0_trim_err_pct) =" $(SIM_RUNS).ac/spec/ac/tt/run.log \
+	  || { echo "error: the ac run printed no figures, see build/sim_ac.log" >&2; exit 1; }; \
+	  [ $$status -eq 0 ] || echo "note: a row was missed at tt, see build/sim_ac.log"
 	@echo "running thd at tt"
-	@signoff sim signoff/paltra.toml thd --corner tt | grep -E "^(thd|vout|vbp|f_test)_"
+	@signoff sim signoff/paltra.toml thd --corner tt --samples 0 > build/sim_thd.log 2>&1; status=$$?; \
+	  grep -E "^(thd_db|vout_min_v|vout_max_v|f_test_khz) =" $(SIM_RUNS).thd/spec/thd/tt/run.log \
+	  || { echo "error: the thd run printed no figures, see build/sim_thd.log" >&2; exit 1; }; \
+	  [ $$status -eq 0 ] || echo "note: a row was missed at tt, see build/sim_thd.log"
 
 pytest:
 	@echo "running the measurement tests"

@@ -40,28 +40,28 @@ xc1g n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1h n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcc1a comp1 vbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 2 pF, Miller, part of C1
 xcc1b comp1 vbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrq1 n1 rq1 vss sky130_fd_pr__res_high_po w=0.69 l=48.57 $ Rq 22 units, sets BW
-xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq5 rq4 rq5 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq6 rq5 rq6 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq7 rq6 rq7 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq8 rq7 rq8 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq9 rq8 rq9 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq10 rq9 rq10 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq11 rq10 rq11 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq12 rq11 rq12 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq13 rq12 rq13 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq14 rq13 rq14 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq15 rq14 rq15 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq16 rq15 rq16 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq17 rq16 rq17 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq18 rq17 rq18 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq19 rq18 rq19 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq20 rq19 rq20 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq21 rq20 rq21 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
-xrq22 rq21 fb1 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
+xrq1 n1 rq1 vss sky130_fd_pr__res_high_po w=0.69 l=49.55 $ Rq 22 units of 23.9k, sets BW 2% under 25 kHz at tt
+xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq5 rq4 rq5 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq6 rq5 rq6 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq7 rq6 rq7 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq8 rq7 rq8 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq9 rq8 rq9 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq10 rq9 rq10 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq11 rq10 rq11 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq12 rq11 rq12 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq13 rq12 rq13 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq14 rq13 rq14 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq15 rq14 rq15 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq16 rq15 rq16 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq17 rq16 rq17 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq18 rq17 rq18 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq19 rq18 rq19 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq20 rq19 rq20 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq21 rq20 rq21 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
+xrq22 rq21 fb1 vss sky130_fd_pr__res_high_po w=0.69 l=49.55
 xrb1 vlp rb12 vss sky130_fd_pr__res_high_po w=0.69 l=48.57 $ Rb 3 units, base f0 189 kHz
 xrb2 rb12 rb23 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
 xrb3 rb23 n1 vss sky130_fd_pr__res_high_po w=0.69 l=48.57
