@@ -55,7 +55,7 @@ Power-down clamps
 Impedance levels
    R2, Rin and the bank are four times lower than the first budget so that the summer's residual lag
    stays small. The integrating capacitors are 12 pF each (10 pF of MIM plus the 2 pF Miller
-   capacitor). The final values are Rin 94 kOhm, R2 49.8 kOhm, Ra 140 kOhm, Rq 515 kOhm,
+   capacitor). The final values are Rin 94 kOhm, R2 49.8 kOhm, Ra 140 kOhm, Rq 525 kOhm,
    Rb 70 kOhm and Rc 61.1 kOhm (all res_high_po at 0.69 um, nominal at tt).
 
 Segmented trim bank
@@ -113,6 +113,12 @@ Summer phase margin at ff_hot
    commit c0196a5). The larger Cc3 lags the A path more, so Ca was raised from 0.07 to 0.12 pF to keep
    the bandwidth flat (ac, tt: bw_flat 4.0%, commit c0196a5).
 
+Bandwidth at the passive crossing
+   With low R and C at -40 C the worst bandwidth error reached 31.2% (ac, ff_hot at -40 C, commit
+   c0196a5), over the 30% row, while high R and C at 85 C stayed at 26.4%. The bandwidth sat 1% above
+   the middle of the two crossings. Rq was lengthened by 2%, which gave 28.6% and 27.9% (ac, commit
+   ad1825a).
+
 Bias mirror triode at ss_cold
    The simple mirror outputs fell into triode at ss_cold, where the OTRA's bias diode leaves only about
    0.35 V. The mirror now has a self-biased cascode whose gates sit 0.14 V above the mirror gates.
@@ -132,8 +138,8 @@ Bank feedthrough
    clamped when off) removed it.
 
 Noise over its stretch row
-   The input-referred noise is 624 uVrms at tt against the 60 uVrms stretch row (noise, tt, commit
-   c0196a5). The resistors contribute 46 uVrms of it. The rest is the OTRA: the class-A sinks, the input sources and the
+   The input-referred noise is 618 uVrms at tt against the 60 uVrms stretch row (noise, tt, commit
+   ad1825a). The resistors contribute 45 uVrms of it. The rest is the OTRA: the class-A sinks, the input sources and the
    current-differencing mirror inject current noise straight into the virtual-ground nodes, where the
    feedback resistors turn it into voltage. Lower noise needs a conveyor whose bias devices are
    degenerated or far longer, which is not yet designed. The row is printed as unmet and listed.

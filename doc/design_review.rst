@@ -22,32 +22,34 @@ its severity, the fix, and the test or run that now covers it. Figures name the 
      - Input and reference devices in isolated p-wells with each body tied to its source, a folded
        stage in place of the stacked PMOS source, weak inversion.
      - otra bench at every corner prints the worst vds - vdsat and the reference current. At ss_cold
-       74 mV and 0.93 uA (otra, ss_cold, commit 3baa3fd).
+       74 mV and 0.93 uA (otra, ss_cold, commit ad1825a).
    * - 2
      - OTRA input resistance in series with C1 and C2 widens the bandwidth with code (31 kHz at code 15
-       in the first budget).
+       in the first budget, by hand calculation).
      - blocking
      - A MIM capacitor Cx from the other input of each integrator to vcm cancels the lead.
-     - otra bench prints r_in at every corner. ac bench rows bw_abs and bw_flat at every corner.
+     - otra bench prints r_in at every corner, 5.8, 6.5 and 7.3 kOhm at ss_cold, tt and ff_hot (otra,
+       commit ad1825a). ac bench rows bw_abs and bw_flat at every corner.
    * - 3
-     - Summer lag narrows the bandwidth with code (12 kHz at code 15 in the first budget).
+     - Summer lag narrows the bandwidth with code (12 kHz at code 15 in the first budget, by hand
+       calculation).
      - blocking
      - R2, Rin and the bank scaled down four times, the summer takes its own small Cc3 on ``comp``,
        and Ca across Ra cancels the rest.
-     - ac bench prints the bandwidth at all 16 codes at every corner. bw_flat 4.0% at tt (ac, tt,
-       commit c0196a5).
+     - ac bench prints the bandwidth at all 16 codes at every corner. bw_flat 4.1% at tt (ac, tt,
+       commit ad1825a).
    * - 4
      - Integrator loops lack phase margin once C1 or C2 looks like a short (about 24 degrees).
      - blocking
      - A Miller MIM on each ``comp`` pin, counted in C1 and C2. The summer's Cc3 was raised to 0.3 pF
        after it showed 50.6 degrees at ff_hot and code 0 (stb, ff_hot, commit 3baa3fd).
      - stb bench at every corner, OTRA 3 at codes 0, 8 and 15, and a second pass with both discharge
-       switches held closed. Worst 68.0 degrees (stb, ff_hot, commit c0196a5).
+       switches held closed. Worst 68.0 degrees (stb, ff_hot, commit ad1825a).
    * - 5
      - Finite transresistance of 10 MOhm adds 4 kHz of bandwidth and fails bw_abs at ff_hot.
      - serious
      - Cascoded current-differencing mirror, transresistance above 200 MOhm.
-     - otra bench prints rm0 at every corner (213 MOhm at ff_hot, otra, ff_hot, commit 3baa3fd).
+     - otra bench prints rm0 at every corner (213 MOhm at ff_hot, otra, ff_hot, commit ad1825a).
        bw_abs at ff_hot.
    * - 6
      - Trim window closes once the OTRA errors are counted (code 15 under 305 kHz at tt).
@@ -60,21 +62,22 @@ its severity, the fix, and the test or run that now covers it. Figures name the 
      - serious
      - Discharge switches held closed until ``ready``.
      - startup bench at every corner watches ``vbp``, ``vlp`` and ``vsum``. The startup_kick bench puts
-       150 mV on C1 just after release and prints the deviation from 40 us on as a stretch row. At
-       ss_cold it is 13.7 mV, under the 20 mV of out_settle (startup_kick, ss_cold, commit c0196a5).
+       1.8 pC on C1 just after release (150 mV on the nominal 12 pF, 129 mV at ss_cold) and prints
+       the deviation from 40 us on as a stretch row. At ss_cold it is 14.3 mV, under the 20 mV of
+       out_settle (startup_kick, ss_cold, commit ad1825a).
    * - 8
      - The bench reference keeps flowing in power-down and either enters vdd or parks ``ibias`` at
        the bench's supply.
      - serious
      - In power-down the reference is steered to vss. Only the mirror outputs are cut.
      - sleep bench at every corner prints V(ibias). 2.4 mV at ff_hot (sleep, ff_hot, commit
-       3baa3fd).
+       ad1825a).
    * - 9
      - Noise budget does not close (resistors alone 70 uVrms in the first values).
      - serious (stretch row)
      - Impedance scaling of finding 3. The OTRA share is still far over its budget.
-     - noise bench prints the resistors' and the OTRAs' shares. 624 uVrms in all, 46 uVrms from
-       resistors (noise, tt, commit c0196a5). Unmet and listed in ``signoff/pending``.
+     - noise bench prints the resistors' and the OTRAs' shares. 618 uVrms in all, 45 uVrms from
+       resistors (noise, tt, commit ad1825a). Unmet and listed in ``signoff/pending``.
    * - 10
      - Passive corner against the far temperature end. Low R and C at -40 C push code 0 above
        250 kHz, and high R and C at 85 C pull code 15 below it. The plan's bank gave at most 1.59 to 1.
@@ -82,5 +85,6 @@ its severity, the fix, and the test or run that now covers it. Figures name the 
      - Passives budgeted at x0.76 to x1.36 of nominal. The segmented bank gives near-equal f0 ratios
        over 188 to 320 kHz at tt (ratio 1.70).
      - Project rows f0_trim_crossing, bw_abs_crossing and bw_flat_crossing run ac at -40 and 85 C at
-       both extreme corners. 0.66% after trim at ff_hot and -40 C, 1.37% at ss_cold and 85 C
-       (ac, commit 3baa3fd with the summer change of c0196a5).
+       both extreme corners. 0.66% after trim at ff_hot and -40 C, 1.37% at ss_cold and 85 C, and a
+       bandwidth error of 28.6% and 27.9% (ac, commit ad1825a). The bandwidth error was 31.2% at
+       ff_hot and -40 C before Rq was lengthened by 2% (ac, commit c0196a5).
