@@ -21,8 +21,8 @@ its severity, the fix, and the test or run that now covers it. Figures name the 
      - blocking
      - Input and reference devices in isolated p-wells with each body tied to its source, a folded
        stage in place of the stacked PMOS source, weak inversion.
-     - otra bench at every corner prints the worst vds - vdsat and the reference current. At ss_cold
-       74 mV and 0.93 uA (otra, ss_cold, commit ad1825a).
+     - Project row otra_headroom (at least 50 mV) on the otra bench at every corner, which also
+       prints the reference current. At ss_cold 74 mV and 0.93 uA (otra, ss_cold, commit ad1825a).
    * - 2
      - OTRA input resistance in series with C1 and C2 widens the bandwidth with code (31 kHz at code 15
        in the first budget, by hand calculation).
@@ -49,8 +49,8 @@ its severity, the fix, and the test or run that now covers it. Figures name the 
      - Finite transresistance of 10 MOhm adds 4 kHz of bandwidth and fails bw_abs at ff_hot.
      - serious
      - Cascoded current-differencing mirror, transresistance above 200 MOhm.
-     - otra bench prints rm0 at every corner (213 MOhm at ff_hot, otra, ff_hot, commit ad1825a).
-       bw_abs at ff_hot.
+     - Project row otra_transresistance (at least 100 MOhm) on the otra bench at every corner
+       (213 MOhm at ff_hot, otra, ff_hot, commit ad1825a), and bw_abs at ff_hot.
    * - 6
      - Trim window closes once the OTRA errors are counted (code 15 under 305 kHz at tt).
      - serious

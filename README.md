@@ -67,7 +67,9 @@ whose filter differed only in Rq.
 | largest f0 step, 30 samples | <= 5% | 4.90% |
 | lowest / highest OTRA output, 10 samples | 0.45 to 1.35 V | 0.663 / 1.186 V |
 
-The project adds rows of its own. The crossing rows run the ac bench with high R and C at 85 C and
+The project adds rows of its own. The OTRA bench holds each OTRA to its budgets: headroom of at
+least 50 mV (74 mV at ss_cold), transresistance of at least 100 MOhm (213 MOhm at ff_hot) and at most
+80 uA of supply at tt (79.5 uA), from the otra runs on commit ad1825a. The crossing rows run the ac bench with high R and C at 85 C and
 low R and C at -40 C (f0 after trim 1.37% and 0.66%, bandwidth error 27.9% and 28.6%). The
 startup_kick bench puts 150 mV on C1 just after release and prints the worst output deviation from
 40 us on as a stretch row (14.3 mV at ss_cold). The model rows are not built yet. Every unmet row and
