@@ -36,9 +36,9 @@ The design changes from the published circuit and the design failures met so far
 ## Results
 
 Every figure below comes from the schematic netlist (no block is drawn yet), run by
-`signoff sim signoff/paltra.toml BENCH --corner CORNER --samples 0` on commit ad1825a, except the
-mismatch rows, which were run with `--samples 30` (ac) and `--samples 10` (thd) at tt on commit c0196a5,
-whose filter differed only in Rq.
+`signoff sim signoff/paltra.toml BENCH --corner CORNER --samples 0` on commit ad1825a. The mismatch
+rows come from the `signoff run` of `make test` on commit 9daafde, whose circuits equal those of
+ad1825a, with 30 samples for ac and 10 for thd at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
