@@ -1,4 +1,4 @@
-PALTRA startup: enable at t = 0, code 8, no signal
+PALTRA startup: enable at t = 0, code 8, no signal, then again with a kick on C1
 .include circuit/paltra.spice
 .include benches/fixture.spice
 
@@ -8,54 +8,96 @@ rsig sig vin 1k
 vpd pdsrc 0 pwl(0 {vdd} 10n 0)
 rpd pdsrc pd 1k
 
+* charge kick into the band-pass integrator
+* The second run sets kick to 18 uA: 1.8 pC in 100 ns leaves 150 mV on the 12 pF of C1 and Cc1. It lands at
+* 2.6 us, after the release at every corner, so the discharge switch cannot take it away.
+.param kick = 0
+ikick 0 xdut.n1 pwl(0 0 2.6u 0 2.61u {kick} 2.7u {kick} 2.71u 0)
+
 .control
 set lvl = "$&vddc"
-alter vcode3 dc = $lvl
-tran 5n 100u 0 20n
-let idd = -i(vsupply)
+let run = 0
+let failed = 0
 
-* supply current at 3 us and at the end
-let i3 = -1
-let ifinal = -1
-meas tran i3 avg idd from=2.9u to=3.1u
-meas tran ifinal avg idd from=90u to=100u
-
-* output deviation from the 100 us values, from 40 us on
-let worst = -1
-let outputs = 0
-foreach node vbp vlp xdut.vsum
-  let vend = -10
-  let dev = -1
-  meas tran vend find v($node) at=100u
-  let excursion = abs(v($node) - vend)
-  meas tran dev max excursion from=40u to=100u
-  if (vend > -10) & (dev >= 0)
-    let outputs = outputs + 1
-    if dev > worst
-      let worst = dev
-    end
+while run < 2
+  if run = 1
+    alterparam kick = 18u
+    reset
   end
-end
+* reset reloads the deck, so set code 8 again
+  alter vcode3 dc = $lvl
+  tran 5n 100u 0 20n
+  let idd = -i(vsupply)
 
 * release time of the discharge switches
-let release = -1
-meas tran release when v(xdut.ready)=vddc/2 rise=1
+  let release = -1
+  meas tran release when v(xdut.ready)=vddc/2 rise=1
 
-if (i3 > 0) & (ifinal > 0) & (outputs = 3)
-  let err = 100*abs(i3 - ifinal)/ifinal
-  let awake = ifinal*1e6
+* output deviation from the 100 us values, from 40 us on
+  let worst = -1
+  let outputs = 0
+  foreach node vbp vlp xdut.vsum
+    let vend = -10
+    let dev = -1
+    meas tran vend find v($node) at=100u
+    let excursion = abs(v($node) - vend)
+    meas tran dev max excursion from=40u to=100u
+    if (vend > -10) & (dev >= 0)
+      let outputs = outputs + 1
+      if dev > worst
+        let worst = dev
+      end
+    end
+  end
   let settle = worst*1e3
-  echo "idd_3us_err_pct = $&err"
-  echo "out_settle_mv = $&settle"
-  echo "idd_awake_ua = $&awake"
-else
-  echo "error: startup measures incomplete, no figures printed"
-end
-if release > 0
-  let release_us = release*1e6
-  echo "ready_release_us = $&release_us"
-else
-  echo "error: ready never rose"
+
+* plain start-up: supply current at 3 us and at the end
+  if run = 0
+    let i3 = -1
+    let ifinal = -1
+    meas tran i3 avg idd from=2.9u to=3.1u
+    meas tran ifinal avg idd from=90u to=100u
+    if (i3 > 0) & (ifinal > 0) & (outputs = 3)
+      let err = 100*abs(i3 - ifinal)/ifinal
+      let awake = ifinal*1e6
+      echo "idd_3us_err_pct = $&err"
+      echo "out_settle_mv = $&settle"
+      echo "idd_awake_ua = $&awake"
+    else
+      echo "error: startup measures incomplete, no figures printed"
+    end
+    if release > 0
+      let release_us = release*1e6
+      echo "ready_release_us = $&release_us"
+    else
+      echo "error: ready never rose"
+    end
+  end
+
+* kicked start-up: band-pass step and low-pass ring
+  if run = 1
+    let vbefore = -10
+    let vafter = -10
+    let vlpend = -10
+    let vlpring = -1
+    meas tran vbefore find v(vbp) at=2.59u
+    meas tran vafter find v(vbp) at=2.72u
+    meas tran vlpend find v(vlp) at=100u
+    let vlpexcursion = abs(v(vlp) - vlpend)
+    meas tran vlpring max vlpexcursion from=2.6u to=40u
+    if (release > 0) & (release < 2.6e-6) & (vbefore > -10) & (vafter > -10) & (vlpring >= 0) & (outputs = 3)
+      let kick = 1e3*abs(vafter - vbefore)
+      let ring = 1e3*vlpring
+      echo "kick_vbp_mv = $&kick"
+      echo "kick_vlp_ring_mv = $&ring"
+      echo "kick_out_settle_mv = $&settle"
+    else
+      echo "error: kick measures incomplete or the kick came before release, no figures printed"
+    end
+  end
+
+  destroy
+  let const.run = run + 1
 end
 .endc
 .end

@@ -29,7 +29,7 @@ Folded input stage
    An NMOS conveyor with its sources at 0.81 V and a PMOS current source above it leaves no room at
    ss_cold. The input devices drive PMOS fold devices instead, and an NMOS current-differencing mirror
    takes the difference. The input devices run in weak inversion for the lowest input resistance
-   (about 6.5 kOhm), and a class-A sink on each input gives 6 uA of signal room.
+   (6.5 kOhm at tt, otra, commit ad1825a), and a class-A sink on each input gives 6 uA of signal room.
 
 vcm reference and isolated wells
    The common gate of the conveyor is set by a diode-connected reference device whose source is
@@ -63,7 +63,7 @@ Segmented trim bank
    corners need with no step above 5%. The bank is segmented: code bits 0 to 2 switch branches of 12,
    6 and 3 units, and code 3 adds a fixed string pair and turns on a second set of branches (16, 8 and
    4 units) that makes each upper step larger. f0 then climbs in near-equal ratios from 188 to 320 kHz
-   at tt (ratio 1.70, largest step 4.6%).
+   at tt (ratio 1.70, largest step 4.6%, ac, tt, commit ad1825a).
 
 Bank switches
    Each branch switch is an NMOS in its own isolated p-well. The well is tied to the summing node while
@@ -89,11 +89,13 @@ Bias loop that never started
 
 Slow bias line
    The supply current missed its 3 us value because the ``ib`` line carries about 12 pF of PMOS gate
-   and 2 uA slews it from vdd in about 6 us. A start-up boost now pulls ``ib`` down with about 30 uA
+   and 2 uA slews it from vdd in about 6 us (both by hand calculation). A start-up boost now pulls
+   ``ib`` down with about 30 uA
    until the sink bias wakes, and turns itself off in power-down (commit 3baa3fd).
 
 Bench reference capacitance
-   With 1 pF on ``ibias`` in the testbench, ``ready`` rose after 3 us. The architecture budgets at most
+   With 1 pF on ``ibias`` in the testbench, ``ready`` rose after 3 us (startup, tt, on
+   the working tree before commit 3baa3fd). The architecture budgets at most
    0.5 pF on that node, so the fixture now models 0.2 pF (commit 3baa3fd).
 
 Over-cancelled input lead
@@ -103,8 +105,8 @@ Over-cancelled input lead
 
 Base f0 low
    The 6.5 kOhm input resistance in series with Rc and Rb lowered the base f0 below its plan value. Rc was
-   shortened to 61.1 kOhm and Rq rebuilt from 22 units so that f0 at code 0 lands near 188 kHz and the
-   bandwidth near 24 kHz at tt.
+   shortened to 61.1 kOhm and Rq rebuilt from 22 units so that f0 at code 0 lands at 188 kHz and the
+   bandwidth near 24 kHz at tt (ac, tt, commit ad1825a).
 
 Summer phase margin at ff_hot
    With Cc3 at 0.2 pF, OTRA 3 had 50.6 degrees of phase margin at code 0 and ff_hot (stb, commit
@@ -120,8 +122,9 @@ Bandwidth at the passive crossing
    ad1825a).
 
 Bias mirror triode at ss_cold
-   The simple mirror outputs fell into triode at ss_cold, where the OTRA's bias diode leaves only about
-   0.35 V. The mirror now has a self-biased cascode whose gates sit 0.14 V above the mirror gates.
+   The simple mirror outputs fell into triode at ss_cold, where the OTRA's bias diode leaves them little
+   room. The mirror now has a self-biased cascode whose gates sit about 0.14 V above the mirror
+   gates (by hand calculation).
 
 Release too early
    A timer threshold fixed to the supply let the whole MIM spread move ``ready``. The ramp now falls

@@ -86,7 +86,7 @@ every part not yet built is listed in `signoff/pending`.
 | pd | input | 1 puts the IP to sleep |
 | code0 to code3 | input | static CMOS trim code, code3 is the most significant bit |
 | vin | input | filter input, biased at vcm |
-| vbp | output | band-pass output, the product output, centre gain 2 |
+| vbp | output | band-pass output, the product output, centre gain 2.1 to 2.2 over the codes (ac, tt, commit ad1825a) |
 | vlp | output | low-pass output, brought out for test |
 
 ## Use
