@@ -61,10 +61,10 @@ its severity, the fix, and the test or run that now covers it. Figures name the 
      - Coupled resonator start-up. 150 mV left on C1 at release rings through all three outputs.
      - serious
      - Discharge switches held closed until ``ready``.
-     - startup bench at every corner watches ``vbp``, ``vlp`` and ``vsum``. The startup_kick bench puts
-       1.8 pC on C1 just after release (150 mV on the nominal 12 pF, 129 mV at ss_cold) and prints
+     - startup bench at every corner watches ``vbp``, ``vlp`` and ``vsum``. A second run of the same bench
+       puts 1.8 pC on C1 just after release (150 mV on the nominal 12 pF, 129 mV at ss_cold) and prints
        the deviation from 40 us on as a stretch row. At ss_cold it is 14.3 mV, under the 20 mV of
-       out_settle (startup_kick, ss_cold, commit ad1825a).
+       out_settle (startup, ss_cold, commit a5007e9).
    * - 8
      - The bench reference keeps flowing in power-down and either enters vdd or parks ``ibias`` at
        the bench's supply.

@@ -36,7 +36,9 @@ The design changes from the published circuit and the design failures met so far
 ## Results
 
 Every figure below comes from the schematic netlist (no block is drawn yet), run by
-`signoff sim signoff/paltra.toml BENCH --corner CORNER --samples 0` on commit ad1825a. The mismatch
+`signoff sim signoff/paltra.toml BENCH --corner CORNER --samples 0` on commit ad1825a, except the
+three start-up rows and the kick figure, which come from the startup bench on commit a5007e9, whose
+circuits equal those of ad1825a. The mismatch
 rows come from the `signoff run` of `make test` on commit 9daafde, whose circuits equal those of
 ad1825a, with 30 samples for ac and 10 for thd at tt.
 
@@ -50,7 +52,7 @@ ad1825a, with 30 samples for ac and 10 for thd at tt.
 | bandwidth, worst error from 25 kHz | <= 30% | 6.8% | 22.9% | 20.1% |
 | bandwidth, worst deviation from code 8 | <= 10% | 4.1% | 4.1% | 6.2% |
 | supply current at 3 us, error from final | <= 5% | 0.42% | 0.40% | 0.46% |
-| OTRA outputs from 40 us, worst deviation | <= 20 mV | 1.21 mV | 1.29 mV | 1.22 mV |
+| OTRA outputs from 40 us, worst deviation | <= 20 mV | 1.21 mV | 1.28 mV | 1.21 mV |
 | supply current awake | <= 300 uA at tt | 245.3 uA | 238.6 uA | 249.1 uA |
 | supply current asleep | <= 1 uA at ff_hot | 0.2 nA | 0.2 nA | 1.8 nA |
 | phase margin, OTRA 1 / 2 / 3 | >= 55 deg | 81.3 / 80.2 / 77.9 | 82.9 / 81.8 / 84.9 | 79.9 / 78.7 / 68.0 |
@@ -70,8 +72,8 @@ ad1825a, with 30 samples for ac and 10 for thd at tt.
 The project adds rows of its own. The OTRA bench holds each OTRA to its budgets: headroom of at
 least 50 mV (74 mV at ss_cold), transresistance of at least 100 MOhm (213 MOhm at ff_hot) and at most
 80 uA of supply at tt (79.5 uA), from the otra runs on commit ad1825a. The crossing rows run the ac bench with high R and C at 85 C and
-low R and C at -40 C (f0 after trim 1.37% and 0.66%, bandwidth error 27.9% and 28.6%). The
-startup_kick bench puts 150 mV on C1 just after release and prints the worst output deviation from
+low R and C at -40 C (f0 after trim 1.37% and 0.66%, bandwidth error 27.9% and 28.6%). A second run
+of the startup bench puts 1.8 pC on C1 just after release (150 mV on the nominal 12 pF) and prints the worst output deviation from
 40 us on as a stretch row (14.3 mV at ss_cold). The model rows are not built yet. Every unmet row and
 every part not yet built is listed in `signoff/pending`.
 
