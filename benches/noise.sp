@@ -26,8 +26,9 @@ noise v(vbp) vsig dec 200 150k 400k 1
 setplot noise2
 if centre > 0
   let vn = 1e6*onoise_total/centre
+  let vnout = 1e6*onoise_total
   echo "vn_in_uvrms = $&vn"
-  echo "vn_out_uvrms = $&onoise_total"
+  echo "vn_out_uvrms = $&vnout"
   print all > noise_contributions.txt
   print centre > centre_gain.txt
 else

@@ -41,12 +41,12 @@ vinjintn injintn netnint 0
 xsum inpsum innsum outsum compsum vcm ibsum pdawake pdbawake vddsum 0 paltra_otra
 vsensesump vcm inpsum 0
 vsensesumn netnsum innsum 0
-rinsum netnsum vcm 100k
-rbanksum netnsum vcm 100k
+* code 0 leaves the bank open, the summer's worst load for its loop
+rinsum netnsum vcm 94k
 vprobesum outsum fbsum dc 0 ac 0
 iprobesum 0 outsum dc 0 ac 0
 r2sum fbsum netnsum 50k
-ccsum compsum outsum 0.2p
+ccsum compsum outsum 0.3p
 rloadsum outsum vcm 13k
 cloadsum outsum 0 2p
 iinjsumn 0 injsum dc 0 ac 0
@@ -55,9 +55,9 @@ vinjsum injsum netnsum 0
 * asleep, summer loads
 xsleep inpsleep innsleep outsleep compsleep vcmsleep ibsleep pdsleep pdbsleep vddsleep 0 paltra_otra
 vsensesleepp vcmsleep inpsleep 0
-rinsleep innsleep vcmsleep 100k
+rinsleep innsleep vcmsleep 94k
 r2sleep outsleep innsleep 50k
-ccsleep compsleep outsleep 0.2p
+ccsleep compsleep outsleep 0.3p
 rloadsleep outsleep vcmsleep 13k
 cloadsleep outsleep 0 2p
 
@@ -101,6 +101,8 @@ echo "out_offset_int_mv = $&offset_int_mv"
 echo "out_offset_sum_mv = $&offset_sum_mv"
 
 * supply current awake and asleep
+* Gear integration keeps the supply current from ringing step to step as trapezoidal does.
+option method=gear
 tran 10n 4u
 let idd_int = missing
 let idd_sum = missing
