@@ -1,9 +1,12 @@
 # PALTRA build and sign-off
 
+comma := ,
+space := $(empty) $(empty)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all check-kit lock sim test pytest signoff pending clean
+.PHONY: all check-kit lock sim share layout test pytest signoff pending clean
 
 all: sim
 
@@ -27,6 +30,23 @@ sim: check-kit
 	  grep -E "^(thd_db|vout_min_v|vout_max_v|f_test_khz) =" $(SIM_RUNS).thd/spec/thd/tt/run.log \
 	  || { echo "error: the thd run printed no figures, see build/sim_thd.log" >&2; exit 1; }; \
 	  [ $$status -eq 0 ] || echo "note: a row was missed at tt, see build/sim_thd.log"
+
+SHARE_CORNERS := tt ss_typ ff_typ tt_cold tt_hot
+SHARE_RUNS := build/share
+
+share: check-kit
+	@echo "running ac with transistor OTRAs"
+	@signoff sim benches/share/share.toml ac --corner $(subst $(space),$(comma),$(SHARE_CORNERS)) --samples 0 \
+	  --out $(SHARE_RUNS)/transistor > $(SHARE_RUNS).transistor.log 2>&1 || echo "note: a row was missed, see $(SHARE_RUNS).transistor.log"
+	@echo "running ac with ideal OTRAs"
+	@signoff sim benches/share/share.toml ac --corner $(subst $(space),$(comma),$(SHARE_CORNERS)) --samples 0 \
+	  -D otra=benches/share/ideal_otra.spice --out $(SHARE_RUNS)/ideal > $(SHARE_RUNS).ideal.log 2>&1 || echo "note: a row was missed, see $(SHARE_RUNS).ideal.log"
+	$(PYTHON) benches/share/otra_share.py $(SHARE_RUNS)/transistor $(SHARE_RUNS)/ideal $(SHARE_CORNERS)
+
+layout:
+	@echo "drawing the OTRA"
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/paltra_otra.py
 
 pytest:
 	@echo "running the measurement tests"
