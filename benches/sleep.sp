@@ -8,6 +8,9 @@ rsig sig vin 1k
 vpd pdsrc 0 dc {vdd}
 rpd pdsrc pd 1k
 
+* Use Gear integration. The trapezoidal method rings in the supply current from one step to the next.
+.option method=gear
+
 .control
 set lvl = "$&vddc"
 alter vcode3 dc = $lvl

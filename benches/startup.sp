@@ -8,20 +8,28 @@ rsig sig vin 1k
 vpd pdsrc 0 pwl(0 {vdd} 10n 0)
 rpd pdsrc pd 1k
 
+* Use Gear integration. The trapezoidal method rings in the supply current from one step to the next.
+.option method=gear
+
 * charge kick into the band-pass integrator
-* The second run sets kick to 18 uA: 1.8 pC in 100 ns leaves 150 mV on the 12 pF of C1 and Cc1. It lands at
-* 2.6 us, after the release at every corner, so the discharge switch cannot take it away.
+* The second run sets kick to 18 uA: 1.8 pC in 100 ns leaves 150 mV on the 12 pF of C1 and Cc1. It starts
+* 0.1 us after the release that the first run measured, so the discharge switch cannot take it away.
 .param kick = 0
-ikick 0 xdut.n1 pwl(0 0 2.6u 0 2.61u {kick} 2.7u {kick} 2.71u 0)
+.param kickstart = 2.6u
+ikick 0 xdut.n1 pwl(0 0 {kickstart} 0 {kickstart+10n} {kick} {kickstart+100n} {kick} {kickstart+110n} 0)
 
 .control
 set lvl = "$&vddc"
 let run = 0
 let failed = 0
+let kickat = -1
 
 while run < 2
   if run = 1
     alterparam kick = 18u
+    if kickat > 0
+      alterparam kickstart = $&kickat
+    end
     reset
   end
 * reset reloads the deck, so set code 8 again
@@ -69,6 +77,7 @@ while run < 2
     if release > 0
       let release_us = release*1e6
       echo "ready_release_us = $&release_us"
+      let const.kickat = release + 0.1u
     else
       echo "error: ready never rose"
     end
@@ -80,12 +89,14 @@ while run < 2
     let vafter = -10
     let vlpend = -10
     let vlpring = -1
-    meas tran vbefore find v(vbp) at=2.59u
-    meas tran vafter find v(vbp) at=2.72u
+    let tbefore = kickat - 10n
+    let tafter = kickat + 120n
+    meas tran vbefore find v(vbp) at=$&tbefore
+    meas tran vafter find v(vbp) at=$&tafter
     meas tran vlpend find v(vlp) at=100u
     let vlpexcursion = abs(v(vlp) - vlpend)
-    meas tran vlpring max vlpexcursion from=2.6u to=40u
-    if (release > 0) & (release < 2.6e-6) & (vbefore > -10) & (vafter > -10) & (vlpring >= 0) & (outputs = 3)
+    meas tran vlpring max vlpexcursion from=$&kickat to=40u
+    if (kickat > 0) & (release > 0) & (release < kickat) & (vbefore > -10) & (vafter > -10) & (vlpring >= 0) & (outputs = 3)
       let kick = 1e3*abs(vafter - vbefore)
       let ring = 1e3*vlpring
       echo "kick_vbp_mv = $&kick"

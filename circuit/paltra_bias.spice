@@ -35,34 +35,29 @@ xo3bc ib3 ibias o3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xo3a o3 gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, two for 2 uA
 xo3b o3 gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, two for 2 uA
 
-* timing capacitor and its 1 uA discharge
-xprecharge ramp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp at vdd in power-down
-xctime ramp vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ sets the ramp time
-xdisc ramp ibias disc0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit
-xdisc0 disc0 gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, the exact 1 uA
+* copy of the reference for the ramp
+xrampc pramp ibias ramp0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit
+xramp0 ramp0 gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, the exact 1 uA
+xpdiode pramp pramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so the sink keeps 0.4 V at ss_cold and 1.62 V
+xpoff pramp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the PMOS copies off in power-down
 
-* threshold at two thirds of vdd
-* The ramp falls vdd/3 at the exact bench current, so the delay follows C times vdd. At the signoff corners the
-* MIM spread and the supply move in opposite directions and cancel, while a supply-fixed threshold would leave
-* the whole 11% MIM spread against a window of +/-11%.
-xrtop vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=250 $ divider unit, 0.75 MOhm in all
-xrmid tap tapmid vss sky130_fd_pr__res_high_po w=0.35 l=250 $ divider unit
-xrbot tapmid tapbot vss sky130_fd_pr__res_high_po w=0.35 l=250 $ divider unit
-xtapsw tapbot pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the divider, wide so its drop stays under 0.1%
+* timing capacitor charged from vss
+* The ramp rises at the exact 1 uA until it reaches the gate-source voltage that a matched detector needs for the
+* same 1 uA, so the delay follows C times that voltage and carries no supply term.
+xpramp ramp pramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpdiode, 1 uA into the ramp
+xctime ramp vss sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 $ 1.64 pF, centres the release between bias settling and 2.6 us
+xrampclear ramp pdlocal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp at vss in power-down
 
-* comparator
-* Once the ramp is below the tap the whole tail sits on the cout side with no load current, so the comparator
-* draws nothing after ready and the block current drops by 1 uA at the trip.
-xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 1 uA tail
-xinramp diode ramp tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair, long for low offset
-xintap cout tap tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair, long for low offset
-xloaddiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, long for gain
-xloadout cout diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, long for gain
-xcoutpull cout pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds cout high while the tail is off
+* detector at a matched gate-source voltage
+* At 0.42/8 the detector's gate voltage at 1 uA hardly moves with temperature, and it is highest at ss, where the
+* OTRA bias settles slowest.
+xptrip det pramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpdiode, 1 uA trip current
+xdet det ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 1 V, flat over temperature
+xdetpull det pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds det high in power-down
 
 * gate ready with pdb
-xdonen done cout vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic, long for low leakage
-xdonep done cout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic, long for low leakage
+xdonen done det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic, long for low leakage
+xdonep done det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic, long for low leakage
 xnanda readyb done nandmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at twice the width
 xnandb nandmid pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at twice the width
 xnandc readyb done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
