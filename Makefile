@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all check-kit lock sim share layout test pytest signoff pending clean
+.PHONY: all check-kit lock sim share release crossings layout test pytest signoff pending clean
 
 all: sim
 
@@ -42,6 +42,31 @@ share: check-kit
 	@signoff sim benches/share/share.toml ac --corner $(subst $(space),$(comma),$(SHARE_CORNERS)) --samples 0 \
 	  -D otra=benches/share/ideal_otra.spice --out $(SHARE_RUNS)/ideal > $(SHARE_RUNS).ideal.log 2>&1 || echo "note: a row was missed, see $(SHARE_RUNS).ideal.log"
 	$(PYTHON) benches/share/otra_share.py $(SHARE_RUNS)/transistor $(SHARE_RUNS)/ideal $(SHARE_CORNERS)
+
+RELEASE_CORNERS := tt,ss_typ,ff_typ,tt_low,tt_high,ss_low,ss_high,ff_low,ff_high
+
+# The release bench probes each OTRA's output source by name, so it runs on the schematic.
+release: check-kit
+	@echo "running the release bench over MIM, supply and temperature"
+	@signoff sim benches/release/release.toml release --corner $(RELEASE_CORNERS) --samples 0 --schematic \
+	  --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --out build/release > build/release.log 2>&1 \
+	  || echo "note: a row was missed, see build/release.log"
+	@grep -E "^(release |row )" build/release.log
+
+CROSSING_BENCHES := ac startup sleep stb carrier otra
+
+crossings: check-kit
+	@mkdir -p build/crossings
+	@echo "running $(CROSSING_BENCHES) slow and cold at 1.98 V"
+	@signoff sim signoff/paltra.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --samples 0 \
+	  --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log 2>&1 || echo "note: a row was missed"
+	@echo "running $(CROSSING_BENCHES) fast and hot at 1.62 V"
+	@signoff sim signoff/paltra.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 \
+	  --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log 2>&1 || echo "note: a row was missed"
+	@echo "running $(CROSSING_BENCHES) at the passive crossings"
+	@signoff sim signoff/paltra.toml $(CROSSING_BENCHES) --corner ss_lowrc_cold,ff_highrc_hot --samples 0 \
+	  --out build/crossings/passive > build/crossings/passive.log 2>&1 || echo "note: a row was missed"
+	@cat build/crossings/*/spec/table.md
 
 layout:
 	@echo "drawing the OTRA"
