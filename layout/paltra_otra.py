@@ -1,0 +1,351 @@
+# PALTRA OTRA layout
+import os
+
+import klayout.db as db
+
+OUTPUT = "build/gds/paltra_otra.gds"
+PORTS = ["inp", "inn", "out", "comp", "vcm", "ib", "pd", "pdb", "vdd", "vss"]
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5),
+}
+
+# Drawing rules in um
+SD = 0.29              # source and drain length, holds one contact column
+CUT = 0.17             # licon and mcon size
+STRAP = 0.26           # vertical met1 strap width
+PAD_OFFSET = 0.55      # gate contact centre left of the diffusion
+FOOT_LEFT = 0.72       # strip footprint left of the diffusion
+STRIP_GAP = 0.5
+TRACK_PITCH = 0.64
+TRACK_WIDTH = 0.32
+COLUMN_PITCH = 0.7
+COLUMN_WIDTH = 0.34
+TAP_HEIGHT = 0.5
+DNWELL_INSIDE = 1.03   # ring and p-well clearance inside the deep n-well edge
+DNWELL_OUTSIDE = 0.4
+WELL_STRIP = 1.0       # n-well strip between isolated p-wells
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("paltra_otra")
+layer_index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layer_index[layer]).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def square(layer, xc, yc, size):
+    rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+def column_of_cuts(pitch, size, low, high):
+    count = max(1, int((high - low + pitch - size) / pitch + 1e-9))
+    span = count * pitch - (pitch - size)
+    start = low + (high - low - span) / 2
+    return [snap(start + i * pitch + size / 2) for i in range(count)]
+
+
+# Strip of fingers
+def strip(x, y0, spec):
+    """Draw one diffusion strip with its gates and return the straps that need a net."""
+    kind, width, length, nets, gate = spec["kind"], spec["w"], spec["l"], spec["sd"], spec["g"]
+    fingers = len(nets) - 1
+    right = x + len(nets) * SD + fingers * length
+    rect("diff", x, y0, right, y0 + width)
+    rect("nsdm" if kind == "n" else "psdm", x - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
+
+    # gates and their bar below the diffusion
+    bar_low, bar_high = y0 - 0.6, y0 - 0.27
+    pad_x = x - PAD_OFFSET
+    for i in range(fingers):
+        gate_left = x + SD + i * (length + SD)
+        rect("poly", gate_left, bar_high, gate_left + length, y0 + width + 0.13)
+    rect("poly", pad_x - 0.165, bar_low, right - SD, bar_high)
+    pad_y = (bar_low + bar_high) / 2
+    square("licon", pad_x, pad_y, CUT)
+    square("npc", pad_x, pad_y, CUT + 0.2)
+    rect("li", pad_x - 0.085, pad_y - 0.17, pad_x + 0.085, pad_y + 0.17)
+    square("mcon", pad_x, pad_y, CUT)
+    straps = [(pad_x, gate, pad_y + 0.145, "down")]
+
+    # source and drain contacts
+    licons = column_of_cuts(0.34, CUT, y0 + 0.06, y0 + width - 0.06)
+    li_low, li_high = licons[0] - 0.17, licons[-1] + 0.17
+    mcons = column_of_cuts(0.36, CUT, li_low, li_high)
+    for i, net in enumerate(nets):
+        xc = x + i * (SD + length) + SD / 2
+        for yc in licons:
+            square("licon", xc, yc, CUT)
+        rect("li", xc - 0.085, li_low, xc + 0.085, li_high)
+        for yc in mcons:
+            square("mcon", xc, yc, CUT)
+        straps.append((xc, net, (mcons[0] - 0.145, mcons[-1] + 0.145), "sd"))
+    return right, straps
+
+
+def tap_strip(x1, x2, yc, kind):
+    rect("tap", x1, yc - TAP_HEIGHT / 2, x2, yc + TAP_HEIGHT / 2)
+    rect("nsdm" if kind == "n" else "psdm", x1 - 0.125, yc - TAP_HEIGHT / 2 - 0.125,
+         x2 + 0.125, yc + TAP_HEIGHT / 2 + 0.125)
+    for xc in column_of_cuts(0.34, CUT, x1 + 0.12, x2 - 0.12):
+        square("licon", xc, yc, CUT)
+    rect("li", x1 + 0.04, yc - 0.165, x2 - 0.04, yc + 0.165)
+    for xc in column_of_cuts(0.36, CUT, x1 + 0.12, x2 - 0.12):
+        square("mcon", xc, yc, CUT)
+    rect("met1", x1 + 0.05, yc - 0.17, x2 - 0.05, yc + 0.17)
+
+
+def via_stack(xc, yc, upper):
+    """Via from met1 to met2, and on to met3 when asked, with their landing pads."""
+    square("via", xc, yc, 0.15)
+    rect("met2", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
+    if upper:
+        square("via2", xc, yc, 0.2)
+
+
+# Devices
+def fet(kind, w, l, sd, g):
+    return {"kind": kind, "w": w, "l": l, "sd": sd.split(), "g": g}
+
+
+def alternate(rail, drains):
+    nets = [rail]
+    for drain in drains.split():
+        nets += [drain, rail]
+    return " ".join(nets)
+
+
+# Input conveyor in isolated p-wells, centre well holds the reference
+INPUT_WELLS = [
+    ("inn", [fet("n", 3, 1, "inn inn", "inn"), fet("n", 3, 1, "inn drainn inn", "gate")]),
+    ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
+    ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
+    ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
+    ("vcm", [fet("n", 3, 1, "vcm gate vcm", "gate"), fet("n", 1, 0.5, "vcm gate", "pd")]),
+    ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
+    ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
+    ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
+    ("inp", [fet("n", 3, 1, "inp drainp inp", "gate"), fet("n", 3, 1, "inp inp", "inp")]),
+]
+
+# Mirror, cascodes, output sink and small NMOS
+MIRROR_ROW = [
+    fet("n", 3.5, 1, "vss vss", "vss"),
+    fet("n", 3.5, 1, alternate("vss", "mirrorlow sinklow sinklow mirrorlow"), "mirror"),
+    fet("n", 3.5, 1, "vss vss", "vss"),
+    fet("n", 3.5, 0.5, "vss vss", "vss"),
+    fet("n", 3.5, 0.5, "mirrorlow mirror mirrorlow", "ncas"),
+    fet("n", 3.5, 0.5, "sinklow comp sinklow comp sinklow", "ncas"),
+    fet("n", 3.5, 0.5, "mirrorlow mirror mirrorlow", "ncas"),
+    fet("n", 3.5, 0.5, "vss vss", "vss"),
+    fet("n", 6, 0.5, alternate("vss", "out " * 5), "comp"),
+    fet("n", 2, 0.5, "nstack ncas", "ncas"),
+    fet("n", 1, 6, "vss nstack", "ncas"),
+    fet("n", 0.42, 2, "boostlow ib", "det"),
+    fet("n", 0.42, 0.5, "vss boostlow", "pdb"),
+    fet("n", 1, 0.15, "nbias vss pcassink", "pd"),
+    fet("n", 1, 0.15, "ncas vss", "pd"),
+    fet("n", 1, 0.5, "mirror vss comp", "pd"),
+]
+
+# Input sinks about the row centre, diode at the axis
+SINK_ROW = [
+    fet("n", 6, 3, "vss vss", "vss"),
+    fet("n", 6, 3, "inn vss inp vss inn vss inp vss nbias", "nbias"),
+    fet("n", 6, 3, "vss inn vss inp vss inn vss inp", "nbias"),
+    fet("n", 6, 3, "vss vss", "vss"),
+    fet("n", 6, 3, "det vss det vss", "nbias"),
+    fet("n", 6, 3, "pcas vss pcassink", "pcassink"),
+]
+
+# Fold pair, PMOS bias units and start-up pull-up
+FOLD_ROW = [
+    fet("p", 10, 1, "vdd vdd", "vdd"),
+    fet("p", 10, 1, "drainp mirror drainp", "pcas"),
+    fet("p", 10, 1, "drainn comp drainn comp drainn", "pcas"),
+    fet("p", 10, 1, "drainp mirror drainp", "pcas"),
+    fet("p", 10, 1, "vdd vdd", "vdd"),
+    fet("p", 4, 2, alternate("vdd", "ib ib pcassink ncas"), "ib"),
+    fet("p", 0.42, 20, "vdd detmid det", "vss"),
+]
+
+# Input sources interdigitated about the axis, then the reference pair
+SOURCE_ROW = [
+    fet("p", 11, 2, "vdd vdd", "vdd"),
+    fet("p", 11, 2, alternate("vdd", "drainp drainn drainp drainn drainp drainn "
+                                     "drainn drainp drainn drainp drainn drainp"), "ib"),
+    fet("p", 11, 2, "vdd vdd", "vdd"),
+    fet("p", 9.5, 4, "vdd gate vdd nbiastop vdd", "ib"),
+]
+
+# Output source, cascode bias and power-down clamps
+OUTPUT_ROW = [
+    fet("p", 12, 2, alternate("vdd", "out " * 16), "ib"),
+    fet("p", 6, 1, "nbiastop nbias", "pcas"),
+    fet("p", 6, 1, "pstack pcas", "pcas"),
+    fet("p", 1, 4, "vdd pstack", "pcas"),
+    fet("p", 1, 0.15, "ib vdd pcas", "pdb"),
+    fet("p", 1, 0.15, "drainp vdd drainn", "pdb"),
+]
+
+
+# Bands
+class Band:
+    def __init__(self, y, down_nets):
+        self.nets = sorted(set(down_nets))
+        self.tracks = {net: y + 0.5 + i * TRACK_PITCH for i, net in enumerate(self.nets)}
+        self.channel_top = y + 0.5 + (len(self.nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + 0.3
+        self.drops = []
+        self.rail_taps = []
+
+    def drop(self, xc, net, y_top):
+        """Strap from y_top down to the net's track, with its via."""
+        y_track = self.tracks[net]
+        rect("met1", xc - STRAP / 2, y_track - 0.16, xc + STRAP / 2, y_top)
+        square("via", xc, y_track, 0.15)
+        self.drops.append((xc, net))
+
+    def place(self, x, y0, specs, tap_net, tap_top):
+        """Place strips left to right, straps of tap_net rise to the tap met1 at tap_top."""
+        for spec in specs:
+            x += FOOT_LEFT
+            right, straps = strip(x, y0, spec)
+            for xc, net, span, way in straps:
+                if way == "down":
+                    self.drop(xc, net, span)
+                elif net == tap_net:
+                    rect("met1", xc - STRAP / 2, span[0], xc + STRAP / 2, tap_top)
+                else:
+                    self.drop(xc, net, span[1])
+            x = right + STRIP_GAP
+        return x - STRIP_GAP
+
+
+def strip_nets(specs, tap_net):
+    nets = []
+    for spec in specs:
+        nets.append(spec["g"])
+        nets += [net for net in spec["sd"] if net != tap_net]
+    return nets
+
+
+def row_band(y, specs, kind):
+    rail = "vss" if kind == "n" else "vdd"
+    band = Band(y, strip_nets(specs, rail))
+    y0 = band.channel_top + 0.9
+    tap_y = y0 + max(spec["w"] for spec in specs) + 0.7 + TAP_HEIGHT / 2
+    x_right = band.place(0.0, y0, specs, rail, tap_y)
+    tap_strip(0.3, x_right, tap_y, "p" if kind == "n" else "n")
+    band.rail_taps.append((rail, tap_y, x_right))
+    band.right = x_right
+    band.top = tap_y + TAP_HEIGHT / 2 + 0.3
+    if kind == "p":
+        rect("nwell", -0.6, y, x_right + 0.6, band.top)
+    print(f"  {kind} row at y {y:.2f}: {x_right:.2f} um wide, {band.top - y:.2f} um tall, "
+          f"{len(band.nets)} tracks")
+    return band
+
+
+def input_band(y, wells):
+    nets = [body for body, _ in wells]
+    for body, specs in wells:
+        nets += strip_nets(specs, body)
+    band = Band(y, nets)
+    dn_bottom = band.channel_top + 0.5
+    pwell_bottom = dn_bottom + DNWELL_INSIDE
+    y0 = pwell_bottom + 0.9
+    tap_y = y0 + max(spec["w"] for _, specs in wells for spec in specs) + 0.7 + TAP_HEIGHT / 2
+    pwell_top = tap_y + TAP_HEIGHT / 2 + 0.3
+    dn_top = pwell_top + DNWELL_INSIDE
+    dn_left = 0.0
+    x = dn_left + DNWELL_INSIDE
+    holes = db.Region()
+
+    # one isolated p-well for each group, body tied by its own tap
+    for body, specs in wells:
+        well_left = x
+        right = band.place(x + 0.3, y0, specs, body, tap_y)
+        stub_x = right + 0.45
+        well_right = stub_x + 0.5
+        tap_strip(well_left + 0.3, well_right - 0.3, tap_y, "p")
+        band.drop(stub_x, body, tap_y + 0.17)
+        holes.insert(db.DBox(well_left, pwell_bottom, well_right, pwell_top).to_itype(layout.dbu))
+        x = well_right + WELL_STRIP
+    dn_right = x - WELL_STRIP + DNWELL_INSIDE
+
+    # deep n-well with its ring and strips at vdd
+    rect("dnwell", dn_left, dn_bottom, dn_right, dn_top)
+    outer = db.Region(db.DBox(dn_left - DNWELL_OUTSIDE, dn_bottom - DNWELL_OUTSIDE,
+                              dn_right + DNWELL_OUTSIDE, dn_top + DNWELL_OUTSIDE).to_itype(layout.dbu))
+    top.shapes(layer_index["nwell"]).insert(outer - holes)
+    ring_tap_y = dn_top - 0.315
+    tap_strip(dn_left + 0.3, dn_right - 0.3, ring_tap_y, "n")
+    band.rail_taps.append(("vdd", ring_tap_y, dn_right - 0.3))
+    band.right = dn_right + DNWELL_OUTSIDE
+    band.top = dn_top + DNWELL_OUTSIDE + 0.3
+    print(f"  deep n-well at y {y:.2f}: {dn_right - dn_left:.2f} by {dn_top - dn_bottom:.2f} um, "
+          f"{len(wells)} isolated p-wells")
+    return band
+
+
+# Build
+print("drawing paltra_otra")
+bands = []
+y = 0.0
+bands.append(input_band(y, INPUT_WELLS))
+for specs, kind in [(MIRROR_ROW, "n"), (SINK_ROW, "n"), (FOLD_ROW, "p"), (SOURCE_ROW, "p"),
+                    (OUTPUT_ROW, "p")]:
+    bands.append(row_band(bands[-1].top, specs, kind))
+
+# Spine columns for nets that leave a band, ports and rails
+uses = {}
+for band in bands:
+    for net in band.nets:
+        uses[net] = uses.get(net, 0) + 1
+column_nets = sorted(net for net in uses if uses[net] > 1 or net in PORTS)
+column_nets += [rail for rail in ("vdd", "vss") if rail not in column_nets]
+spine_left = max(band.right for band in bands) + 1.5
+column_x = {net: spine_left + i * COLUMN_PITCH for i, net in enumerate(column_nets)}
+column_span = {}
+
+
+def reach(net, yc):
+    low, high = column_span.get(net, (yc, yc))
+    column_span[net] = (min(low, yc), max(high, yc))
+
+
+# Tracks run to their column
+for band in bands:
+    for net, yc in band.tracks.items():
+        xs = [xc for xc, drop_net in band.drops if drop_net == net]
+        x_end = column_x[net] + 0.2 if net in column_x else max(xs) + 0.2
+        rect("met2", min(xs) - 0.2, yc - TRACK_WIDTH / 2, x_end, yc + TRACK_WIDTH / 2)
+        if net in column_x:
+            square("via2", column_x[net], yc, 0.2)
+            reach(net, yc)
+    for rail, yc, x_from in band.rail_taps:
+        rect("met1", x_from - 0.5, yc - 0.17, column_x[rail] + 0.2, yc + 0.17)
+        via_stack(column_x[rail], yc, True)
+        reach(rail, yc)
+
+for net, xc in column_x.items():
+    low, high = column_span[net]
+    high = max(high, low + 0.6)
+    rect("met3", xc - COLUMN_WIDTH / 2, low - 0.2, xc + COLUMN_WIDTH / 2, high + 0.2)
+    if net in PORTS:
+        text = db.DText(net, db.DTrans(db.DVector(xc, (low + high) / 2)))
+        top.shapes(layer_index["met3.label"]).insert(text)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+box = top.dbbox()
+print(f"wrote {OUTPUT}: {box.width():.2f} by {box.height():.2f} um, {len(column_nets)} spine columns")
