@@ -20,9 +20,9 @@ STRAP = 0.26           # vertical met1 strap width
 PAD_OFFSET = 0.55      # gate contact centre left of the diffusion
 FOOT_LEFT = 0.72       # strip footprint left of the diffusion
 STRIP_GAP = 0.5
-TRACK_PITCH = 0.64
-TRACK_WIDTH = 0.32
-COLUMN_PITCH = 0.7
+TRACK_PITCH = 0.44
+TRACK_WIDTH = 0.26
+COLUMN_PITCH = 0.64
 COLUMN_WIDTH = 0.34
 TAP_HEIGHT = 0.5
 DNWELL_INSIDE = 1.03   # ring and p-well clearance inside the deep n-well edge
@@ -104,12 +104,11 @@ def tap_strip(x1, x2, yc, kind):
     rect("met1", x1 + 0.05, yc - 0.17, x2 - 0.05, yc + 0.17)
 
 
-def via_stack(xc, yc, upper):
-    """Via from met1 to met2, and on to met3 when asked, with their landing pads."""
+def via_stack(xc, yc):
+    """Vias from met1 up to met3 on one met2 landing pad."""
     square("via", xc, yc, 0.15)
     rect("met2", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
-    if upper:
-        square("via2", xc, yc, 0.2)
+    square("via2", xc, yc, 0.2)
 
 
 # Devices
@@ -137,7 +136,7 @@ INPUT_WELLS = [
     ("inp", [fet("n", 3, 1, "inp drainp inp", "gate"), fet("n", 3, 1, "inp inp", "inp")]),
 ]
 
-# Mirror, cascodes, output sink and small NMOS
+# Mirror pair, cascodes, output sink, start-up and clamps
 MIRROR_ROW = [
     fet("n", 3.5, 1, "vss vss", "vss"),
     fet("n", 3.5, 1, alternate("vss", "mirrorlow sinklow sinklow mirrorlow"), "mirror"),
@@ -155,6 +154,7 @@ MIRROR_ROW = [
     fet("n", 1, 0.15, "nbias vss pcassink", "pd"),
     fet("n", 1, 0.15, "ncas vss", "pd"),
     fet("n", 1, 0.5, "mirror vss comp", "pd"),
+    fet("n", 6, 3, "det vss det vss", "nbias"),
 ]
 
 # Input sinks about the row centre, diode at the axis
@@ -163,34 +163,33 @@ SINK_ROW = [
     fet("n", 6, 3, "inn vss inp vss inn vss inp vss nbias", "nbias"),
     fet("n", 6, 3, "vss inn vss inp vss inn vss inp", "nbias"),
     fet("n", 6, 3, "vss vss", "vss"),
-    fet("n", 6, 3, "det vss det vss", "nbias"),
     fet("n", 6, 3, "pcas vss pcassink", "pcassink"),
 ]
 
-# Fold pair, PMOS bias units and start-up pull-up
+# Fold pair, reference pair and start-up pull-up
 FOLD_ROW = [
     fet("p", 10, 1, "vdd vdd", "vdd"),
     fet("p", 10, 1, "drainp mirror drainp", "pcas"),
     fet("p", 10, 1, "drainn comp drainn comp drainn", "pcas"),
     fet("p", 10, 1, "drainp mirror drainp", "pcas"),
     fet("p", 10, 1, "vdd vdd", "vdd"),
-    fet("p", 4, 2, alternate("vdd", "ib ib pcassink ncas"), "ib"),
+    fet("p", 9.5, 4, "vdd gate vdd nbiastop vdd", "ib"),
     fet("p", 0.42, 20, "vdd detmid det", "vss"),
+    fet("p", 6, 1, "nbiastop nbias", "pcas"),
 ]
 
-# Input sources interdigitated about the axis, then the reference pair
+# Input sources interdigitated about the axis, then the PMOS bias units
 SOURCE_ROW = [
     fet("p", 11, 2, "vdd vdd", "vdd"),
     fet("p", 11, 2, alternate("vdd", "drainp drainn drainp drainn drainp drainn "
                                      "drainn drainp drainn drainp drainn drainp"), "ib"),
     fet("p", 11, 2, "vdd vdd", "vdd"),
-    fet("p", 9.5, 4, "vdd gate vdd nbiastop vdd", "ib"),
+    fet("p", 8, 2, "ncas vdd ib vdd pcassink", "ib"),
 ]
 
 # Output source, cascode bias and power-down clamps
 OUTPUT_ROW = [
-    fet("p", 12, 2, alternate("vdd", "out " * 16), "ib"),
-    fet("p", 6, 1, "nbiastop nbias", "pcas"),
+    fet("p", 12.8, 2, alternate("vdd", "out " * 15), "ib"),
     fet("p", 6, 1, "pstack pcas", "pcas"),
     fet("p", 1, 4, "vdd pstack", "pcas"),
     fet("p", 1, 0.15, "ib vdd pcas", "pdb"),
@@ -214,8 +213,8 @@ class Band:
         square("via", xc, y_track, 0.15)
         self.drops.append((xc, net))
 
-    def place(self, x, y0, specs, tap_net, tap_top):
-        """Place strips left to right, straps of tap_net rise to the tap met1 at tap_top."""
+    def place(self, x, y0, specs, tap_net, tap_y):
+        """Place strips left to right, straps of tap_net rise to the tap met1 at tap_y."""
         for spec in specs:
             x += FOOT_LEFT
             right, straps = strip(x, y0, spec)
@@ -223,7 +222,7 @@ class Band:
                 if way == "down":
                     self.drop(xc, net, span)
                 elif net == tap_net:
-                    rect("met1", xc - STRAP / 2, span[0], xc + STRAP / 2, tap_top)
+                    rect("met1", xc - STRAP / 2, span[0], xc + STRAP / 2, tap_y)
                 else:
                     self.drop(xc, net, span[1])
             x = right + STRIP_GAP
@@ -260,14 +259,14 @@ def input_band(y, wells):
     for body, specs in wells:
         nets += strip_nets(specs, body)
     band = Band(y, nets)
-    dn_bottom = band.channel_top + 0.5
-    pwell_bottom = dn_bottom + DNWELL_INSIDE
+    deep_bottom = band.channel_top + 0.5
+    pwell_bottom = deep_bottom + DNWELL_INSIDE
     y0 = pwell_bottom + 0.9
     tap_y = y0 + max(spec["w"] for _, specs in wells for spec in specs) + 0.7 + TAP_HEIGHT / 2
     pwell_top = tap_y + TAP_HEIGHT / 2 + 0.3
-    dn_top = pwell_top + DNWELL_INSIDE
-    dn_left = 0.0
-    x = dn_left + DNWELL_INSIDE
+    deep_top = pwell_top + DNWELL_INSIDE
+    deep_left = 0.0
+    x = deep_left + DNWELL_INSIDE
     holes = db.Region()
 
     # one isolated p-well for each group, body tied by its own tap
@@ -280,19 +279,19 @@ def input_band(y, wells):
         band.drop(stub_x, body, tap_y + 0.17)
         holes.insert(db.DBox(well_left, pwell_bottom, well_right, pwell_top).to_itype(layout.dbu))
         x = well_right + WELL_STRIP
-    dn_right = x - WELL_STRIP + DNWELL_INSIDE
+    deep_right = x - WELL_STRIP + DNWELL_INSIDE
 
     # deep n-well with its ring and strips at vdd
-    rect("dnwell", dn_left, dn_bottom, dn_right, dn_top)
-    outer = db.Region(db.DBox(dn_left - DNWELL_OUTSIDE, dn_bottom - DNWELL_OUTSIDE,
-                              dn_right + DNWELL_OUTSIDE, dn_top + DNWELL_OUTSIDE).to_itype(layout.dbu))
+    rect("dnwell", deep_left, deep_bottom, deep_right, deep_top)
+    outer = db.Region(db.DBox(deep_left - DNWELL_OUTSIDE, deep_bottom - DNWELL_OUTSIDE,
+                              deep_right + DNWELL_OUTSIDE, deep_top + DNWELL_OUTSIDE).to_itype(layout.dbu))
     top.shapes(layer_index["nwell"]).insert(outer - holes)
-    ring_tap_y = dn_top - 0.315
-    tap_strip(dn_left + 0.3, dn_right - 0.3, ring_tap_y, "n")
-    band.rail_taps.append(("vdd", ring_tap_y, dn_right - 0.3))
-    band.right = dn_right + DNWELL_OUTSIDE
-    band.top = dn_top + DNWELL_OUTSIDE + 0.3
-    print(f"  deep n-well at y {y:.2f}: {dn_right - dn_left:.2f} by {dn_top - dn_bottom:.2f} um, "
+    ring_tap_y = deep_top - 0.315
+    tap_strip(deep_left + 0.3, deep_right - 0.3, ring_tap_y, "n")
+    band.rail_taps.append(("vdd", ring_tap_y, deep_right - 0.3))
+    band.right = deep_right + DNWELL_OUTSIDE
+    band.top = deep_top + DNWELL_OUTSIDE + 0.3
+    print(f"  deep n-well at y {y:.2f}: {deep_right - deep_left:.2f} by {deep_top - deep_bottom:.2f} um, "
           f"{len(wells)} isolated p-wells")
     return band
 
@@ -330,11 +329,12 @@ for band in bands:
         x_end = column_x[net] + 0.2 if net in column_x else max(xs) + 0.2
         rect("met2", min(xs) - 0.2, yc - TRACK_WIDTH / 2, x_end, yc + TRACK_WIDTH / 2)
         if net in column_x:
+            rect("met2", column_x[net] - 0.25, yc - 0.15, column_x[net] + 0.25, yc + 0.15)
             square("via2", column_x[net], yc, 0.2)
             reach(net, yc)
     for rail, yc, x_from in band.rail_taps:
         rect("met1", x_from - 0.5, yc - 0.17, column_x[rail] + 0.2, yc + 0.17)
-        via_stack(column_x[rail], yc, True)
+        via_stack(column_x[rail], yc)
         reach(rail, yc)
 
 for net, xc in column_x.items():
