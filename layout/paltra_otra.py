@@ -54,6 +54,10 @@ def column_of_cuts(pitch, size, low, high):
     return [snap(start + i * pitch + size / 2) for i in range(count)]
 
 
+def diff_width(spec):
+    return len(spec["sd"]) * SD + (len(spec["sd"]) - 1) * spec["l"]
+
+
 # Strip of fingers
 def strip(x, y0, spec):
     """Draw one diffusion strip with its gates and return the straps that need a net."""
@@ -123,78 +127,86 @@ def alternate(rail, drains):
     return " ".join(nets)
 
 
-# Input conveyor in isolated p-wells, centre well holds the reference
+# Input conveyor in isolated p-wells, the reference at the axis between halves of its clamp
+REFERENCE = fet("n", 3, 1, "vcm gate vcm", "gate")
 INPUT_WELLS = [
     ("inn", [fet("n", 3, 1, "inn inn", "inn"), fet("n", 3, 1, "inn drainn inn", "gate")]),
     ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
     ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
     ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
-    ("vcm", [fet("n", 3, 1, "vcm gate vcm", "gate"), fet("n", 1, 0.5, "vcm gate", "pd")]),
+    ("vcm", [fet("n", 0.5, 0.5, "vcm gate", "pd"), REFERENCE, fet("n", 0.5, 0.5, "gate vcm", "pd")]),
     ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
     ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
     ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
     ("inp", [fet("n", 3, 1, "inp drainp inp", "gate"), fet("n", 3, 1, "inp inp", "inp")]),
 ]
 
-# Mirror pair, cascodes, output sink, start-up and clamps
-MIRROR_ROW = [
-    fet("n", 3.5, 1, "vss vss", "vss"),
-    fet("n", 3.5, 1, alternate("vss", "mirrorlow sinklow sinklow mirrorlow"), "mirror"),
-    fet("n", 3.5, 1, "vss vss", "vss"),
-    fet("n", 3.5, 0.5, "vss vss", "vss"),
-    fet("n", 3.5, 0.5, "mirrorlow mirror mirrorlow", "ncas"),
-    fet("n", 3.5, 0.5, "sinklow comp sinklow comp sinklow", "ncas"),
-    fet("n", 3.5, 0.5, "mirrorlow mirror mirrorlow", "ncas"),
-    fet("n", 3.5, 0.5, "vss vss", "vss"),
-    fet("n", 6, 0.5, alternate("vss", "out " * 5), "comp"),
-    fet("n", 2, 0.5, "nstack ncas", "ncas"),
-    fet("n", 1, 6, "vss nstack", "ncas"),
-    fet("n", 0.42, 2, "boostlow ib", "det"),
-    fet("n", 0.42, 0.5, "vss boostlow", "pdb"),
-    fet("n", 1, 0.15, "nbias vss pcassink", "pd"),
-    fet("n", 1, 0.15, "ncas vss", "pd"),
-    fet("n", 1, 0.5, "mirror vss comp", "pd"),
-    fet("n", 6, 3, "det vss det vss", "nbias"),
-]
+# Rows as strips left of the axis, the matched group about it, and strips right of it
 
-# Input sinks about the row centre, diode at the axis
-SINK_ROW = [
-    fet("n", 6, 3, "vss vss", "vss"),
-    fet("n", 6, 3, "inn vss inp vss inn vss inp vss nbias", "nbias"),
-    fet("n", 6, 3, "vss inn vss inp vss inn vss inp", "nbias"),
-    fet("n", 6, 3, "vss vss", "vss"),
-    fet("n", 6, 3, "pcas vss pcassink", "pcassink"),
-]
+# Mirror pair inside its cascodes, output sink, start-up and clamps
+MIRROR_ROW = (
+    [fet("n", 6, 0.5, alternate("vss", "out " * 5), "comp"),
+     fet("n", 1, 6, "vss nstack", "ncas"),
+     fet("n", 2, 0.5, "nstack ncas", "ncas"),
+     fet("n", 0.42, 0.5, "vss boostlow", "pdb")],
+    [fet("n", 3.5, 0.5, "vss vss", "vss"),
+     fet("n", 3.5, 0.5, "mirrorlow mirror mirrorlow", "ncas"),
+     fet("n", 3.5, 0.5, "sinklow comp sinklow", "ncas"),
+     fet("n", 3.5, 1, "vss vss", "vss"),
+     fet("n", 3.5, 1, alternate("vss", "mirrorlow sinklow sinklow mirrorlow"), "mirror"),
+     fet("n", 3.5, 1, "vss vss", "vss"),
+     fet("n", 3.5, 0.5, "sinklow comp sinklow", "ncas"),
+     fet("n", 3.5, 0.5, "mirrorlow mirror mirrorlow", "ncas"),
+     fet("n", 3.5, 0.5, "vss vss", "vss")],
+    [fet("n", 6, 3, "det vss det vss", "nbias"),
+     fet("n", 0.42, 2, "boostlow ib", "det"),
+     fet("n", 1, 0.15, "nbias vss pcassink", "pd"),
+     fet("n", 1, 0.15, "ncas vss", "pd"),
+     fet("n", 1, 0.5, "mirror vss comp", "pd")],
+)
 
-# Fold pair, reference pair and start-up pull-up
-FOLD_ROW = [
-    fet("p", 10, 1, "vdd vdd", "vdd"),
-    fet("p", 10, 1, "drainp mirror drainp", "pcas"),
-    fet("p", 10, 1, "drainn comp drainn comp drainn", "pcas"),
-    fet("p", 10, 1, "drainp mirror drainp", "pcas"),
-    fet("p", 10, 1, "vdd vdd", "vdd"),
-    fet("p", 9.5, 4, "vdd gate vdd nbiastop vdd", "ib"),
-    fet("p", 0.42, 20, "vdd detmid det", "vss"),
-    fet("p", 6, 1, "nbiastop nbias", "pcas"),
-]
+# Input sinks mirrored about the bias diode
+SINK_ROW = (
+    [],
+    [fet("n", 6, 3, "vss vss", "vss"),
+     fet("n", 6, 3, "inn vss inp vss inn vss inp vss", "nbias"),
+     fet("n", 3, 3, "nbias vss nbias", "nbias"),
+     fet("n", 6, 3, "vss inn vss inp vss inn vss inp", "nbias"),
+     fet("n", 6, 3, "vss vss", "vss")],
+    [fet("n", 6, 3, "pcas vss pcassink", "pcassink")],
+)
+
+# Fold pair between the halves of the start-up pull-up
+FOLD_ROW = (
+    [fet("p", 0.42, 20, "vdd detmid", "vss"),
+     fet("p", 6, 1, "pstack pcas", "pcas"),
+     fet("p", 6, 1, "nbiastop nbias", "pcas")],
+    [fet("p", 10, 1, "vdd vdd", "vdd"),
+     fet("p", 10, 1, "drainp mirror drainp", "pcas"),
+     fet("p", 10, 1, "drainn comp drainn comp drainn", "pcas"),
+     fet("p", 10, 1, "drainp mirror drainp", "pcas"),
+     fet("p", 10, 1, "vdd vdd", "vdd")],
+    [fet("p", 0.42, 20, "detmid det", "vss"),
+     fet("p", 1, 0.15, "ib vdd pcas", "pdb"),
+     fet("p", 1, 0.15, "drainp vdd drainn", "pdb")],
+)
 
 # Input sources interdigitated about the axis, then the PMOS bias units
-SOURCE_ROW = [
-    fet("p", 11, 2, "vdd vdd", "vdd"),
-    fet("p", 11, 2, alternate("vdd", "drainp drainn drainp drainn drainp drainn "
-                                     "drainn drainp drainn drainp drainn drainp"), "ib"),
-    fet("p", 11, 2, "vdd vdd", "vdd"),
-    fet("p", 8, 2, "ncas vdd ib vdd pcassink", "ib"),
-]
+SOURCE_ROW = (
+    [fet("p", 1, 4, "vdd pstack", "pcas")],
+    [fet("p", 11, 2, "vdd vdd", "vdd"),
+     fet("p", 11, 2, alternate("vdd", "drainp drainn drainp drainn drainp drainn "
+                                      "drainn drainp drainn drainp drainn drainp"), "ib"),
+     fet("p", 11, 2, "vdd vdd", "vdd")],
+    [fet("p", 8, 2, "ncas vdd ib vdd pcassink", "ib")],
+)
 
-# Output source, cascode bias and power-down clamps
-OUTPUT_ROW = [
-    fet("p", 12.8, 2, alternate("vdd", "out " * 15), "ib"),
-    fet("p", 6, 1, "pstack pcas", "pcas"),
-    fet("p", 1, 4, "vdd pstack", "pcas"),
-    fet("p", 1, 0.15, "ib vdd pcas", "pdb"),
-    fet("p", 1, 0.15, "drainp vdd drainn", "pdb"),
-]
+# Reference pair at the axis between the halves of the output source
+OUTPUT_ROW = (
+    [fet("p", 16, 2, alternate("vdd", "out " * 6), "ib")],
+    [fet("p", 9.5, 4, "vdd gate vdd nbiastop vdd", "ib")],
+    [fet("p", 16, 2, alternate("vdd", "out " * 6), "ib")],
+)
 
 
 # Bands
@@ -229,6 +241,34 @@ class Band:
         return x - STRIP_GAP
 
 
+def footprint(spec):
+    return FOOT_LEFT + diff_width(spec) + STRIP_GAP
+
+
+def well_width(specs):
+    return 0.3 + sum(footprint(spec) for spec in specs) - STRIP_GAP + 0.95
+
+
+def row_axis(row):
+    """Centre of the matched group's diffusion, from the row's left end."""
+    left, centre, _ = row
+    start = sum(footprint(spec) for spec in left)
+    return start + (FOOT_LEFT + sum(footprint(spec) for spec in centre) - STRIP_GAP) / 2
+
+
+def input_axis(wells):
+    """Centre of the reference device, from the deep n-well's left edge."""
+    x = DNWELL_INSIDE
+    for _, specs in wells:
+        inner = x + 0.3
+        for spec in specs:
+            if spec is REFERENCE:
+                return inner + FOOT_LEFT + diff_width(spec) / 2
+            inner += footprint(spec)
+        x += well_width(specs) + WELL_STRIP
+    raise ValueError("the reference device is in no well")
+
+
 def strip_nets(specs, tap_net):
     nets = []
     for spec in specs:
@@ -237,24 +277,25 @@ def strip_nets(specs, tap_net):
     return nets
 
 
-def row_band(y, specs, kind):
+def row_band(y, row, kind, x_start):
+    specs = row[0] + row[1] + row[2]
     rail = "vss" if kind == "n" else "vdd"
     band = Band(y, strip_nets(specs, rail))
     y0 = band.channel_top + 0.9
     tap_y = y0 + max(spec["w"] for spec in specs) + 0.7 + TAP_HEIGHT / 2
-    x_right = band.place(0.0, y0, specs, rail, tap_y)
-    tap_strip(0.3, x_right, tap_y, "p" if kind == "n" else "n")
+    x_right = band.place(x_start, y0, specs, rail, tap_y)
+    tap_strip(x_start + 0.3, x_right, tap_y, "p" if kind == "n" else "n")
     band.rail_taps.append((rail, tap_y, x_right))
     band.right = x_right
     band.top = tap_y + TAP_HEIGHT / 2 + 0.3
     if kind == "p":
-        rect("nwell", -0.6, y, x_right + 0.6, band.top)
-    print(f"  {kind} row at y {y:.2f}: {x_right:.2f} um wide, {band.top - y:.2f} um tall, "
+        rect("nwell", x_start - 0.6, y, x_right + 0.6, band.top)
+    print(f"  {kind} row at y {y:.2f}: x {x_start:.2f} to {x_right:.2f}, {band.top - y:.2f} um tall, "
           f"{len(band.nets)} tracks")
     return band
 
 
-def input_band(y, wells):
+def input_band(y, wells, x_start):
     nets = [body for body, _ in wells]
     for body, specs in wells:
         nets += strip_nets(specs, body)
@@ -265,7 +306,7 @@ def input_band(y, wells):
     tap_y = y0 + max(spec["w"] for _, specs in wells for spec in specs) + 0.7 + TAP_HEIGHT / 2
     pwell_top = tap_y + TAP_HEIGHT / 2 + 0.3
     deep_top = pwell_top + DNWELL_INSIDE
-    deep_left = 0.0
+    deep_left = x_start
     x = deep_left + DNWELL_INSIDE
     holes = db.Region()
 
@@ -274,7 +315,7 @@ def input_band(y, wells):
         well_left = x
         right = band.place(x + 0.3, y0, specs, body, tap_y)
         stub_x = right + 0.45
-        well_right = stub_x + 0.5
+        well_right = x + well_width(specs)
         tap_strip(well_left + 0.3, well_right - 0.3, tap_y, "p")
         band.drop(stub_x, body, tap_y + 0.17)
         holes.insert(db.DBox(well_left, pwell_bottom, well_right, pwell_top).to_itype(layout.dbu))
@@ -296,14 +337,13 @@ def input_band(y, wells):
     return band
 
 
-# Build
-print("drawing paltra_otra")
-bands = []
-y = 0.0
-bands.append(input_band(y, INPUT_WELLS))
-for specs, kind in [(MIRROR_ROW, "n"), (SINK_ROW, "n"), (FOLD_ROW, "p"), (SOURCE_ROW, "p"),
-                    (OUTPUT_ROW, "p")]:
-    bands.append(row_band(bands[-1].top, specs, kind))
+# Build about one axis
+ROWS = [(MIRROR_ROW, "n"), (SINK_ROW, "n"), (FOLD_ROW, "p"), (SOURCE_ROW, "p"), (OUTPUT_ROW, "p")]
+axis = max([input_axis(INPUT_WELLS)] + [row_axis(row) for row, _ in ROWS])
+print(f"drawing paltra_otra, matched groups about x = {axis:.2f}")
+bands = [input_band(0.0, INPUT_WELLS, axis - input_axis(INPUT_WELLS))]
+for row, kind in ROWS:
+    bands.append(row_band(bands[-1].top, row, kind, axis - row_axis(row)))
 
 # Spine columns for nets that leave a band, ports and rails
 uses = {}
