@@ -128,17 +128,18 @@ def alternate(rail, drains):
 
 
 # Input conveyor in isolated p-wells, the reference at the axis between halves of its clamp
-REFERENCE = fet("n", 3, 1, "vcm gate vcm", "gate")
+# Every unit is one finger as wide as its schematic device, so that the extracted netlist keeps its model bin.
+REFERENCE = fet("n", 6, 1, "vcm gate", "gate")
 INPUT_WELLS = [
-    ("inn", [fet("n", 3, 1, "inn inn", "inn"), fet("n", 3, 1, "inn drainn inn", "gate")]),
-    ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
-    ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
-    ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
+    ("inn", [fet("n", 6, 1, "inn inn", "inn"), fet("n", 6, 1, "inn drainn", "gate")]),
+    ("inp", [fet("n", 6, 1, "inp drainp inp", "gate")]),
+    ("inn", [fet("n", 6, 1, "inn drainn inn", "gate")]),
+    ("inp", [fet("n", 6, 1, "inp drainp inp", "gate")]),
     ("vcm", [fet("n", 0.5, 0.5, "vcm gate", "pd"), REFERENCE, fet("n", 0.5, 0.5, "gate vcm", "pd")]),
-    ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
-    ("inp", [fet("n", 3, 1, "inp drainp inp drainp inp", "gate")]),
-    ("inn", [fet("n", 3, 1, "inn drainn inn drainn inn", "gate")]),
-    ("inp", [fet("n", 3, 1, "inp drainp inp", "gate"), fet("n", 3, 1, "inp inp", "inp")]),
+    ("inn", [fet("n", 6, 1, "inn drainn inn", "gate")]),
+    ("inp", [fet("n", 6, 1, "inp drainp inp", "gate")]),
+    ("inn", [fet("n", 6, 1, "inn drainn inn", "gate")]),
+    ("inp", [fet("n", 6, 1, "drainp inp", "gate"), fet("n", 6, 1, "inp inp", "inp")]),
 ]
 
 # Rows as strips left of the axis, the matched group about it, and strips right of it
@@ -170,7 +171,7 @@ SINK_ROW = (
     [],
     [fet("n", 6, 3, "vss vss", "vss"),
      fet("n", 6, 3, "inn vss inp vss inn vss inp vss", "nbias"),
-     fet("n", 3, 3, "nbias vss nbias", "nbias"),
+     fet("n", 6, 3, "nbias vss", "nbias"),
      fet("n", 6, 3, "vss inn vss inp vss inn vss inp", "nbias"),
      fet("n", 6, 3, "vss vss", "vss")],
     [fet("n", 6, 3, "pcas vss pcassink", "pcassink")],
