@@ -87,7 +87,7 @@ pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 
-test: pending pytest signoff
+test: pending pytest layout signoff
 
 clean:
 	rm -rf build

@@ -4,11 +4,13 @@
 * bias diode and reference device
 xpbias1 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA unit of every PMOS source
 xpbias2 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-xpref gate ib vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=4 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ long so its drop matches xpnbias at 1 uA
+xpref1 gate ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 2 fingers of 9.5, long so its drop matches xpnbias at 1 uA
+xpref2 gate ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ finger
 xnref gate gate vcm vcm sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit of the input devices, body at vcm
 
 * sink bias
-xpnbias nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=4 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ matches xpref
+xpnbias1 nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 2 fingers of 9.5, matches xpref
+xpnbias2 nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ finger
 xpnbiasc nbias pcas nbiastop vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds xpnbias at the small drop of xpref
 xnnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit of the input sinks, long for matching
 
@@ -55,22 +57,94 @@ xnsinkn4 inn nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12
 xnsinkn5 inn nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 xnsinkn6 inn nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 xnsinkn7 inn nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-xpsourcep drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=2 ad=38.28 as=38.28 pd=264.6 ps=264.6 $ 14.5 uA, input bias plus 7.5 uA of fold bias
-xpsourcen drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=2 ad=38.28 as=38.28 pd=264.6 ps=264.6 $ matches xpsourcep
+xpsourcep1 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ 12 fingers of 10.2, 14.5 uA, input bias plus 7.5 uA of fold bias
+xpsourcep2 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep3 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep4 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep5 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep6 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep7 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep8 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep9 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep10 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep11 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcep12 drainp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen1 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ matches xpsourcep
+xpsourcen2 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen3 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen4 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen5 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen6 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen7 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen8 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen9 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen10 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen11 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
+xpsourcen12 drainn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=2 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ finger
 
 * fold devices
-xpfoldp mirror pcas drainp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 7.5 uA, 1.5 to 13.5 uA with signal, weak inversion for headroom
-xpfoldn comp pcas drainn vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xpfoldp
+xpfoldp1 mirror pcas drainp vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 fingers of 10, 7.5 uA, 1.5 to 13.5 uA with signal, weak inversion for headroom
+xpfoldp2 mirror pcas drainp vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
+xpfoldp3 mirror pcas drainp vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
+xpfoldp4 mirror pcas drainp vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
+xpfoldn1 comp pcas drainn vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xpfoldp
+xpfoldn2 comp pcas drainn vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
+xpfoldn3 comp pcas drainn vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
+xpfoldn4 comp pcas drainn vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
 
 * current differencing mirror
-xnmirrorc mirror ncas mirrorlow vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ low-voltage cascode, short for a fast mirror pole
-xnmirror mirrorlow mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 7.5 uA at 0.15 V, long for matching
-xnsinkc comp ncas sinklow vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ cascode raises the comp impedance
-xnsink sinklow mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches xnmirror
+xnmirrorc1 mirror ncas mirrorlow vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 4 fingers of 3.5, low-voltage cascode, short for a fast mirror pole
+xnmirrorc2 mirror ncas mirrorlow vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnmirrorc3 mirror ncas mirrorlow vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnmirrorc4 mirror ncas mirrorlow vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnmirror1 mirrorlow mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 4 fingers of 3.5, 7.5 uA at 0.15 V, long for matching
+xnmirror2 mirrorlow mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnmirror3 mirrorlow mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnmirror4 mirrorlow mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnsinkc1 comp ncas sinklow vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ cascode raises the comp impedance
+xnsinkc2 comp ncas sinklow vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnsinkc3 comp ncas sinklow vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnsinkc4 comp ncas sinklow vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnsink1 sinklow mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ matches xnmirror
+xnsink2 sinklow mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnsink3 sinklow mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
+xnsink4 sinklow mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger
 
 * output stage
-xnout out comp vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ gm near 1 mS for the output pole, sinks 85 uA at 0.45 V
-xpout out ib vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 ad=111.4 as=111.4 pd=768.6 ps=768.6 $ 43 uA, sources 41.5 uA into 13 kOhm at 1.35 V and 1.62 V supply
+xnout1 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 fingers of 6, gm near 1 mS for the output pole, sinks 85 uA at 0.45 V
+xnout2 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xnout3 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xnout4 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xnout5 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xnout6 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xnout7 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xnout8 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xnout9 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xnout10 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger
+xpout1 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ 24 fingers of 15.2, 43 uA, sources 41.5 uA into 13 kOhm at 1.35 V and 1.62 V supply
+xpout2 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout3 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout4 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout5 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout6 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout7 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout8 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout9 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout10 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout11 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout12 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout13 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout14 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout15 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout16 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout17 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout18 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout19 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout20 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout21 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout22 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout23 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
+xpout24 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ finger
 
 * start-up boost
 * The ib line carries about 12 pF of PMOS gate, which 2 uA alone would slew from vdd in 6 us. Until the sink
@@ -89,7 +163,8 @@ xsib ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xspcas pcas pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xsdrainp drainp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xsdrainn drainn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-xsgate gate pd vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the common gate to vcm, not vss, so the reference device body diode stays off
+xsgate1 gate pd vcm vcm sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fingers of 0.5, pulls the common gate to vcm, not vss, so the reference device body diode stays off
+xsgate2 gate pd vcm vcm sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger
 xsnbias nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xspcassink pcassink pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xsncas ncas pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum

@@ -195,18 +195,18 @@ FOLD_ROW = (
 # Input sources interdigitated about the axis, then the PMOS bias units
 SOURCE_ROW = (
     [fet("p", 1, 4, "vdd pstack", "pcas")],
-    [fet("p", 11, 2, "vdd vdd", "vdd"),
-     fet("p", 11, 2, alternate("vdd", "drainp drainn drainp drainn drainp drainn "
-                                      "drainn drainp drainn drainp drainn drainp"), "ib"),
-     fet("p", 11, 2, "vdd vdd", "vdd")],
+    [fet("p", 10.2, 2, "vdd vdd", "vdd"),
+     fet("p", 10.2, 2, alternate("vdd", "drainp drainn drainp drainn drainp drainn "
+                                        "drainn drainp drainn drainp drainn drainp"), "ib"),
+     fet("p", 10.2, 2, "vdd vdd", "vdd")],
     [fet("p", 8, 2, "ncas vdd ib vdd pcassink", "ib")],
 )
 
 # Reference pair at the axis between the halves of the output source
 OUTPUT_ROW = (
-    [fet("p", 16, 2, alternate("vdd", "out " * 6), "ib")],
+    [fet("p", 15.2, 2, alternate("vdd", "out " * 6), "ib")],
     [fet("p", 9.5, 4, "vdd gate vdd nbiastop vdd", "ib")],
-    [fet("p", 16, 2, alternate("vdd", "out " * 6), "ib")],
+    [fet("p", 15.2, 2, alternate("vdd", "out " * 6), "ib")],
 )
 
 

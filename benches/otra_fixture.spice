@@ -1,0 +1,61 @@
+* PALTRA OTRA positions
+* supplies, common mode and bias sinks
+vsupplyint vddint 0 {vdd}
+vsupplysum vddsum 0 {vdd}
+vsupplysleep vddsleep 0 {vdd}
+vmid mid 0 {vdd/2}
+rvcm mid vcm 1k
+cvcm vcm 0 100n
+vmidsleep midsleep 0 {vdd/2}
+rvcmsleep midsleep vcmsleep 1k
+cvcmsleep vcmsleep 0 100n
+vawake pdawake 0 0
+vawakeb pdbawake 0 {vdd}
+vsleep pdsleep 0 {vdd}
+vsleepb pdbsleep 0 0
+isinkint ibint 0 2u
+isinksum ibsum 0 2u
+
+* integrator position, OTRA 1 loads
+xint inpint innint outint compint vcm ibint pdawake pdbawake vddint 0 paltra_otra
+vsenseintp netpint inpint 0
+vsenseintn netnint innint 0
+raint netpint vcm 141k
+rbint netnint vcm 70.2k
+vprobeint outint fbint dc 0 ac 0
+iprobeint 0 outint dc 0 ac 0
+c1int fbint netnint 10p
+rqint fbint netnint 564k
+ccint compint outint 2p
+rloadint outint vcm 13k
+cloadint outint 0 2p
+iinjintp 0 injint dc 0 ac 0
+vinjint injint netpint 0
+fcommonint 0 netnint vinjint 0
+iinjintn 0 injintn dc 0 ac 0
+vinjintn injintn netnint 0
+
+* summer position, OTRA 3 loads
+xsum inpsum innsum outsum compsum vcm ibsum pdawake pdbawake vddsum 0 paltra_otra
+vsensesump vcm inpsum 0
+vsensesumn netnsum innsum 0
+* code 0 leaves the bank open, the summer's worst load for its loop
+rinsum netnsum vcm 94k
+vprobesum outsum fbsum dc 0 ac 0
+iprobesum 0 outsum dc 0 ac 0
+r2sum fbsum netnsum 50k
+ccsum compsum outsum 0.3p
+rloadsum outsum vcm 13k
+cloadsum outsum 0 2p
+iinjsumn 0 injsum dc 0 ac 0
+vinjsum injsum netnsum 0
+
+* asleep, summer loads
+xsleep inpsleep innsleep outsleep compsleep vcmsleep ibsleep pdsleep pdbsleep vddsleep 0 paltra_otra
+vsensesleepp vcmsleep inpsleep 0
+rinsleep innsleep vcmsleep 94k
+r2sleep outsleep innsleep 50k
+ccsleep compsleep outsleep 0.3p
+rloadsleep outsleep vcmsleep 13k
+cloadsleep outsleep 0 2p
+
