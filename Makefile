@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all check-kit lock sim share release crossings layout test pytest signoff pending clean
+.PHONY: all check-kit lock sim share release crossings layout pictures test pytest signoff pending clean
 
 all: sim
 
@@ -72,6 +72,9 @@ layout:
 	@echo "drawing the OTRA"
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/paltra_otra.py
+
+pictures: layout
+	$(LAYOUT_PYTHON) doc/layout_png.py
 
 pytest:
 	@echo "running the measurement tests"
