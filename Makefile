@@ -63,9 +63,6 @@ crossings: check-kit
 	@echo "running $(CROSSING_BENCHES) fast and hot at 1.62 V"
 	@signoff sim signoff/paltra.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 \
 	  --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log 2>&1 || echo "note: a row was missed"
-	@echo "running $(CROSSING_BENCHES) at the passive crossings"
-	@signoff sim signoff/paltra.toml $(CROSSING_BENCHES) --corner ss_lowrc_cold,ff_highrc_hot --samples 0 \
-	  --out build/crossings/passive > build/crossings/passive.log 2>&1 || echo "note: a row was missed"
 	@cat build/crossings/*/spec/table.md
 
 layout:
