@@ -43,38 +43,104 @@ Compensation pin
    In the summer it is 0.3 pF, and its lag in the A path is cancelled by the MIM capacitor Ca across Ra.
 
 Input-resistance cancellation
-   The conveyor's input resistance in series with C1 or C2 would add a lead that widens the bandwidth
-   with code. A matched MIM capacitor Cx (6.45 pF) from the other input of each integrator to ``vcm``
-   cancels it.
+   The conveyor's input resistance (5.5 to 7.0 kOhm over the corners, otra on the drawn cell, commit
+   431bd2b) sits in series with every integrator input. Rather than lowering it with a local loop, which
+   would have to stay stable with 12 pF on the integrator inputs and 0.3 pF on the summing node in one
+   drawn cell, PALTRA cancels it completely and independently of the code. Each integrator's two inputs
+   carry the same conductance (Rx1 from p1 to ``vcm`` and Rx2 from n2 to ``vcm``), so the input
+   resistance scales both inputs alike and drops out of the loop. The capacitance left unbalanced
+   between the two inputs then makes a lead through the input resistance that follows it over process
+   and temperature. On OTRA 1 the p input carries about 3.0 pF less than the n input, which cancels the
+   part of the summer lag that the input resistance adds (18 ns at tt). On OTRA 2 the p input carries
+   about 6.4 pF less, which cancels the lag of the input resistance against each Miller capacitor and the
+   OTRAs' own lag in the loop. The OTRAs' own lag does not follow the MIM, so 2.8 pF of that lead is
+   accumulated PMOS gate (w = 5, l = 5, 0.2 pF a unit, within 2% over process and temperature): 3 units on
+   n1 and 11 on n2. The bank ties every string's far end to ``vcm`` when it is off, so the summing node
+   carries the same conductance at every code and one Ca (136 fF across Ra) cancels the summer lag at
+   every code. A 16 fF MIM across Rc cancels the body lag of Rb and Rc.
 
 Power-down clamps
    Every branch of the OTRA is cut in power-down. The bias block steers the 1 uA reference to vss and
    cuts its mirror outputs, small clamps hold each gate at the rail that turns its device off, and the
    common gate is pulled to ``vcm`` so that no body diode of the isolated wells conducts.
 
-Impedance levels
-   R2, Rin and the bank are four times lower than the first budget so that the summer's residual lag
-   stays small. The integrating capacitors are 12 pF each (10 pF of MIM plus the 2 pF Miller
-   capacitor). The final values are Rin 94 kOhm, R2 49.8 kOhm, Ra 140 kOhm, Rq 525 kOhm,
-   Rb 70 kOhm and Rc 61.1 kOhm (all res_high_po at 0.69 um, nominal at tt).
+Resistor widths
+   The kit's res_high_po body width follows the poly critical dimension, which the transistor corner
+   files set (5.5 nm wider at ss, 5.5 nm narrower at ff). A 0.69 um resistor is 1.6% low at ss and 1.6%
+   high at ff whatever its own resistor corner, 1.41 um halves that and 2.85 um quarters it (one
+   resistor at typical passives and 27 C, on commit 2db84e7). The resistors whose absolute value sets
+   f0b and the bandwidth (Rb, Rc, Ra, Rq and the balance resistors Rx1 and Rx2) are 1.41 um wide. Rin,
+   R2 and the bank share one 0.69 um unit, so R2 G1(code) and R2/Rin are unit counts and the width
+   shift cancels in them. Rq at 2.85 um was tried and dropped, because its body RC tilts the bandwidth
+   down with code (see the design failures).
 
-Segmented trim bank
-   A binary bank with f0 squared linear in code cannot give the 1.68 to 1 range that the passive
-   corners need with no step above 5%. The bank is segmented: code bits 0 to 2 switch branches of 12,
-   6 and 3 units, and code 3 adds a fixed string pair and turns on a second set of branches (16, 8 and
-   4 units) that makes each upper step larger. f0 then climbs in near-equal ratios from 188 to 320 kHz
-   at tt (ratio 1.70, largest step 4.6%, ac, tt, commit ad1825a).
+Impedance levels
+   The integrating capacitors are 12.3 pF each (eight 1.27 pF MIM units plus the 2 pF Miller
+   capacitor). Rin is 100.1 kOhm (16 units) and R2 50.1 kOhm (8 units) of the bank's 6.26 kOhm unit. Ra
+   is 126.9 kOhm (24 units), Rq 556 kOhm (25 units), Rb and Rc 70.3 kOhm (13 units each) of 1.41 um
+   res_high_po, all nominal at tt. The centre gain is 2.17 to 2.19 over the codes (ac, tt, commit
+   6ef0cfd). Resistor bodies take 0.0088 mm2 and MIM 0.020 mm2.
+
+Four-segment trim bank
+   With f0 squared linear in code, a binary bank cannot span the 1.75 to 1 that the crossings need with
+   no step above 4.2%. Code 3 and code 2 select one of four segments, each with its own fixed offset
+   and its own pair of weights for code 0 and code 1, so f0 climbs in near-equal ratios. Inside a
+   segment the code 1 weight is (s + 1) times the code 0 weight rather than twice it, which brings the
+   worst ideal step from 4.12% to 4.04%. There are 11 switched branches and 295 units of 6.26 kOhm.
+   f0 runs from 183.5 to 325.6 kHz at tt (ratio 1.775) with a largest step of 4.14% (ac, tt, commit
+   6ef0cfd), 4.26% in the worst of 30 mismatch samples.
 
 Bank switches
-   Each branch switch is an NMOS in its own isolated p-well. The well is tied to the summing node while
-   the switch is on, so the device has no body effect at ``vcm``, and clamped to vss while it is off,
-   so the drain junction of an open switch does not couple its idle string into the summing node. A
-   PMOS half-size device keeps the switch closed if the node rises at start-up.
+   Every string stays on the summing node. A branch that is on ties its far end to ``vlp`` through an
+   NMOS whose well sits at ``vlp``, and a branch that is off ties it to ``vcm`` through an equal NMOS
+   whose well sits at ``vcm``. The switches then sit where the swing is small, the summing node's
+   conductance and OTRA 3's loop are the same at every code, and the well of an open switch couples
+   nothing into the summing node. Each switch NMOS is 320 um times its share of the branch (0.5% of
+   the branch at ss_cold), so every branch keeps its ratio. A PMOS of half the width keeps an on switch
+   closed if ``vlp`` rises toward vdd at start-up. The wells' capacitance to the deep n-well stands as
+   an estimated 250 fF on ``vlp`` and on ``vcm`` in the top level until the bank is drawn.
 
 Release timer
-   The bias block's ``ready`` comes from a MIM ramp discharged by the exact 1 uA reference and a
-   comparator at two thirds of vdd. The discharge switches stay closed until ``ready`` so that the
-   coupled resonator starts from rest.
+   The bias block's ``ready`` comes from a 1.64 pF MIM ramp that a PMOS copy of the exact 1 uA reference
+   charges up from vss. A matched NMOS detector (0.42/8 um) against a second 1 uA copy trips when the ramp
+   reaches the gate voltage that the detector needs for 1 uA, about 0.94 to 1.05 V. The delay follows C
+   times that voltage, with no supply term, and the long detector holds its gate voltage within 1% over
+   temperature. The discharge switches stay closed until ``ready`` so that the coupled resonator starts
+   from rest.
+
+Drawn OTRA
+----------
+
+``layout/paltra_otra.py`` draws the OTRA with klayout.db into ``build/gds/paltra_otra.gds`` (``make
+layout``). The cell is 95.8 by 97.5 um (9336 um2, the lvs figure of ``signoff run signoff/otra.toml``,
+commit 431bd2b) and has six rows. From the bottom they hold the input wells, the mirror pair, the sinks,
+the fold pair, the input sources and the output source, each row with its own channel of met2 tracks
+and a tap strip.
+
+Every matched group is centred on one vertical axis:
+
+- The 7 + 7 input followers sit in nine isolated p-wells in the order N PP NN PP ref NN PP NN P, so
+  both centroids fall on the reference device ``xnref``. The wells share one deep n-well, split by
+  n-well strips, with an n-well ring at vdd around it, and each well has a p-tap to its own source
+  net (``inp``, ``inn``, ``vcm``). The end wells hold the dummies.
+- The sinks are mirrored about their bias diode, and the mirror pair is in ABBA order inside its
+  cascodes.
+- The fold pair and the input sources are mirrored about the axis, and the reference pair
+  (``xpref``, ``xpnbias``) sits on the axis between the two halves of the output source.
+- Each group has dummies tied to its rail at its ends.
+
+The schematic describes the devices as they are drawn, finger by finger (24 output fingers of
+15.2 um, 12 source fingers of 10.2 um on each input, 10 output sinks of 6 um, 4 fingers in each
+fold and mirror device), so a schematic run and an extracted run select the same model bins.
+
+The extraction carries the isolated wells' capacitance to the deep n-well, which sits at vdd. Magic
+adds 0.12 fF/um2 of well area to each net's capacitance to vdd: 21.0 fF on ``inp`` and on ``inn``
+and 8.2 fF on ``vcm``, with no voltage dependence and no sidewall term. These are the virtual
+grounds, so no estimated load stands in for them at the top level.
+
+Three drawn OTRAs take 0.028 mm2, against the 0.015 mm2 that the area budget gives all active
+devices. About a third of the cell is routing channels and the met3 spine. The overrun is listed in
+``signoff/pending``.
 
 Design failures
 ---------------
@@ -127,9 +193,10 @@ Bias mirror triode at ss_cold
    gates (by hand calculation).
 
 Release too early
-   A timer threshold fixed to the supply let the whole MIM spread move ``ready``. The ramp now falls
-   vdd/3 at the exact reference current, so the delay follows C times vdd, and the MIM spread and the
-   supply cancel at the sign-off corners. Away from those pairings, the delay scales with vdd alone.
+   A timer threshold fixed to the supply let the whole MIM spread move ``ready``. The ramp was changed to
+   fall vdd/3 at the exact reference current, so the delay followed C times vdd, and the MIM spread and the
+   supply cancelled at the first three sign-off corners (commit 3baa3fd). Away from those pairings the
+   delay scaled with vdd, which the next entries correct.
 
 Switch too resistive
    A minimum-width discharge switch left charge on C1 at release. The reset switch is now a 10 um
@@ -139,6 +206,84 @@ Bank feedthrough
    An open bank switch with its body at vss coupled the idle string into the summing node through its
    drain junction and moved f0 at the low codes. Body switching (well tied to the node when on,
    clamped when off) removed it.
+
+f0 and bandwidth followed the MOS corner
+   With typical passives at 27 C, ss moved f0 by +1.6% and the bandwidth by +1.5%, ff by -1.6% and
+   -1.5% (ac, commit 061f657), and at ss with low R and C at -40 C the trim missed by 3.73%. With the
+   three OTRAs swapped for ideal ones the same shift stayed, and the OTRAs' own share moved by under
+   0.01% between ss and ff and by +0.42% and -0.43% at -40 and 85 C (``make share``, commit d0204a7).
+   The cause was the resistor width, which follows the poly critical dimension of the transistor
+   corner. The absolute-value resistors are now 1.41 um wide (see Resistor widths).
+
+Bandwidth fell with code
+   Cx sized from theory alone gave a bandwidth falling from 20.7 to 12.3 kHz over the codes (ac, tt,
+   first cut of the four-segment bank). The summer lag through the input resistance measured 18 ns,
+   not the 14.5 ns estimated, Ra's body RC at 1.41 um adds 1.9 ns, and the OTRAs' own loop lag (about
+   13 ns) had not been counted. The p1 capacitance is now set from the measured summer lag, p2 carries
+   less MIM, Ca was raised, and a MIM across Rc cancels the body lag of Rb and Rc. The bandwidth is then
+   23.3 to 23.4 kHz over the codes at tt.
+
+Bandwidth slope followed the MIM corner
+   The lead that cancelled about 16 ns of OTRA lag came from MIM, which moves 11% with the capacitor
+   corner, so the bandwidth fell 1.4 to 7.1% over the codes at ff_hot and rose 0.75 to 3.6% at ss_cold
+   (ac). 2.8 pF of that lead moved into PMOS accumulation capacitors, which hold within 2%. Their
+   capacitance on n1 and n2 also enlarged the lag of the input resistance against the Miller
+   capacitors and narrowed the bandwidth by 9.45% at code 15 (ac, tt), so Cx2 was lowered by 0.57 pF.
+
+Base f0 over the span
+   f0 at code 0 first landed at 186.2 kHz, over the 184.5 kHz that the trim span needs (ac, tt),
+   because Rb and Rc had been scaled by the whole f0 error instead of its square root. Rescaled, it
+   lands at 183.5 kHz.
+
+Wide Rq tilted the bandwidth
+   Rq at 2.85 um would quarter its width shift, but its body RC, about 2 radians at 440 kHz, made the
+   bandwidth fall 1.3% over the codes at tt and 2.1% at ff_highrc_hot (ac, on the working tree of
+   commit 92eab93), which cost more than the width shift saved. Rq stays at 1.41 um.
+
+Bandwidth at the crossings
+   The bandwidth misses its 30% row by up to 0.24% where high R and C meet 85 C and where low R and
+   C meet -40 C: 30.10% at ff_highrc_hot, 30.24% at ss_cold and 85 C and 30.12% at ff_hot and -40 C,
+   with 29.78% at ss_lowrc_cold (ac, commit 6ef0cfd, with the bandwidth centred between the two ends).
+   With ideal OTRAs the passives alone span a bandwidth ratio of 1.835 between these ends, of the 1.857
+   that 17.5 to 32.5 kHz allows. The rest goes to a code slope that follows temperature: the bandwidth
+   falls with code at 85 C (3.2% at ff_hot) and rises at -40 C (1.6% at ff_hot and -40 C). A shorter
+   current-differencing mirror shifts the slope but leaves its temperature spread at 3.6% (ac, ff_hot,
+   schematic, on the working tree of commit 6ef0cfd), so the mirror pole is not its cause. After four
+   recorded attempts the two crossing corners moved into ``signoff/crossings.toml``, where
+   crossing_bw_abs is listed as unmet with its records, and the passive-temperature row
+   bw_abs_crossing is listed in ``signoff/pending``.
+
+Release spread wider than its window
+   The C times vdd ramp released between 1.98 and 2.94 us over process, MIM, supply and temperature (a grid
+   of startup decks at ss and ff, commit 2db84e7), past 2.6 us with high MIM. At ff_highrc_hot the kick of
+   the startup bench's second run landed before the release, so the bench printed no figures there
+   (startup, ff_highrc_hot, commit 2db84e7). The cause was the supply term and the whole MIM spread, a
+   ratio of 1.46 in all. The ramp now charges from vss to a matched detector's gate voltage at the same
+   1 uA, and the kick starts 0.1 us after the release that the first run measures. Over 81 combinations of
+   process, MIM, supply and temperature the release comes at least 0.18 us after every OTRA bias is within
+   1% of final and at least 0.20 us before 2.6 us (``make release``, commit a57b36e).
+
+Supply current ringing
+   The trapezoidal method alternated the supply current by about 41 uA peak to peak from one time step to
+   the next around the release (startup, ss_lowrc_cold, commit 2db84e7). Every bench that measures a
+   supply current (startup, sleep, release, otra) now runs with Gear integration, which does not ring.
+
+Drawn fingers drew more current
+   The first drawn cell split the output source into 24 fingers of 16 um and each input source into
+   12 fingers of 11 um, where the schematic had single devices of 384 and 132 um. The fingers select
+   another model bin and carry more current per um than the single wide devices, so the OTRA drew
+   84.0 uA at tt against its 80 uA budget (otra_dc and otra, tt, commit cd17df9). The schematic now
+   describes the fingers, and the fingers are 15.2 and 10.2 um wide, which brings the output source to
+   43.2 uA and each input source to 14.6 uA. The extracted cell draws 79.8 uA (otra, tt, commit
+   431bd2b).
+
+OTRA bench void on the extracted cell
+   The otra bench read vds and vdsat of named devices, and the extracted netlist renumbers its
+   devices, so ngspice stopped on the first probe and the run gave no figures (otra, tt, extracted,
+   commit b94f890). The headroom and reference-current figures moved to the otra_dc bench, which runs
+   on the schematic in its own configuration (``signoff/otra_dc.toml``). The extraction adds only
+   capacitance, and the schematic carries the drawn fingers, so its operating point is the drawn
+   cell's. The otra bench now reads nets only and runs on the extracted cell.
 
 Noise over its stretch row
    The input-referred noise is 618 uVrms at tt against the 60 uVrms stretch row (noise, tt, commit
