@@ -39,7 +39,7 @@ vinjintn injintn netnint 0
 xsum inpsum innsum outsum compsum vcm ibsum pdawake pdbawake vddsum 0 paltra_otra
 vsensesump vcm inpsum 0
 vsensesumn netnsum innsum 0
-* code 0 leaves the bank open, the summer's worst load for its loop
+* Rin alone, lighter than any load of the summing node, the summer's highest loop gain
 rinsum netnsum vcm 94k
 vprobesum outsum fbsum dc 0 ac 0
 iprobesum 0 outsum dc 0 ac 0

@@ -88,7 +88,7 @@ Four-segment trim bank
    segment the code 1 weight is (s + 1) times the code 0 weight rather than twice it, which brings the
    worst ideal step from 4.12% to 4.04%. There are 11 switched branches and 295 units of 6.26 kOhm.
    f0 runs from 183.5 to 325.6 kHz at tt (ratio 1.775) with a largest step of 4.14% (ac, tt, commit
-   6ef0cfd), 4.26% in the worst of 30 mismatch samples.
+   6ef0cfd), 4.37% in the worst of 30 mismatch samples (make test, commit 243d6f6).
 
 Bank switches
    Every string stays on the summing node. A branch that is on ties its far end to ``vlp`` through an
@@ -142,11 +142,75 @@ Three drawn OTRAs take 0.028 mm2, against the 0.015 mm2 that the area budget giv
 devices. About a third of the cell is routing channels and the met3 spine. The overrun is listed in
 ``signoff/pending``.
 
+OTRA share
+----------
+
+``make share`` runs the ac bench twice at each of five conditions with typical passives, once with the
+OTRA schematic and once with an ideal OTRA (``benches/share/ideal_otra.spice``), and prints the ratio
+of the two. The shift is the largest change of that ratio over the 16 codes from its value at tt
+(``make share``, commit 243d6f6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - f0 share, codes 0 / 8 / 15
+     - f0 shift
+     - Bandwidth shift
+   * - tt, 1.8 V, 27 C
+     - 0.978 / 0.976 / 0.972
+     - reference
+     - reference
+   * - ss, 1.8 V, 27 C
+     - 0.979 / 0.976 / 0.972
+     - +0.02%
+     - -0.23%
+   * - ff, 1.8 V, 27 C
+     - 0.978 / 0.976 / 0.972
+     - -0.02%
+     - +0.24%
+   * - tt, 1.8 V, -40 C
+     - 0.980 / 0.977 / 0.973
+     - +0.17%
+     - +1.74%
+   * - tt, 1.8 V, 85 C
+     - 0.977 / 0.974 / 0.970
+     - -0.18%
+     - -2.00%
+
+The OTRA's share of f0 is inside its 1% budget over process and temperature. Its share of the
+bandwidth is inside 0.24% over process but moves by up to 2.0% with temperature, almost all of it at
+code 15, which is the code slope that keeps the crossings 0.1 to 0.24% over the bandwidth row. On the
+first cut the same run gave 0.43% for f0 and 0.82% for the bandwidth (``make share``, commit d0204a7),
+where the bandwidth was not flat over the codes at any temperature.
+
+Schematic against extracted
+---------------------------
+
+The filter at tt with the OTRA schematic in all three positions (``signoff sim --schematic``, ac and stb,
+commit 243d6f6) and with the extracted OTRA (``make test``, commit 243d6f6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - f0 at code 0 / 8 / 15
+     - 183.51 / 249.64 / 325.74 kHz
+     - 183.47 / 249.56 / 325.62 kHz
+   * - bandwidth over the codes
+     - 23.51 to 23.75 kHz (worst error 5.97%)
+     - 23.40 to 23.52 kHz (worst error 6.42%)
+   * - phase margin, OTRA 1 / 2 / 3
+     - 78.6 / 79.9 / 86.8 degrees
+     - 76.5 / 78.4 / 83.2 degrees
+
 Design failures
 ---------------
 
-Each entry gives what failed, its cause and its fix. The figures come from ``signoff sim`` runs of the
-named bench and corner on the commit that is named.
+Each entry gives what failed, its cause and its fix. The figures come from the named run: a
+``signoff sim`` of the named bench and corner, or a make target, on the commit that is named.
 
 Bias loop that never started
    The first OTRA sat at zero current after enable at tt. The fold cascode bias took its sink from
@@ -286,8 +350,10 @@ OTRA bench void on the extracted cell
    cell's. The otra bench now reads nets only and runs on the extracted cell.
 
 Noise over its stretch row
-   The input-referred noise is 618 uVrms at tt against the 60 uVrms stretch row (noise, tt, commit
-   ad1825a). The resistors contribute 45 uVrms of it. The rest is the OTRA: the class-A sinks, the input sources and the
+   The input-referred noise was 618 uVrms at tt against the 60 uVrms stretch row on the first cut
+   (noise, tt, commit ad1825a) and is 669 uVrms now (noise, tt, make test on commit 243d6f6). The
+   resistors contribute 63 uVrms of it, more than before because the balance resistors Rx1 and Rx2
+   add their own. The rest is the OTRA: the class-A sinks, the input sources and the
    current-differencing mirror inject current noise straight into the virtual-ground nodes, where the
    feedback resistors turn it into voltage. Lower noise needs a conveyor whose bias devices are
    degenerated or far longer, which is not yet designed. The row is printed as unmet and listed.

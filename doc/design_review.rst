@@ -1,10 +1,14 @@
 PALTRA design review
 ====================
 
-The plan was reviewed before design work by working concrete failing cases through it. A second review
-of the plan added the passive-corner crossing. This table keeps each finding with its failing case,
-its severity, the fix, and the test or run that now covers it. Figures name the ``signoff sim`` run
-(bench, corner, commit) that made them, and every row is also run by ``signoff run`` in CI.
+The plan was reviewed twice before design work by working concrete failing cases through it: once
+before the first cut, and once more after the first cut had been run at the crossings of the
+specification's ranges. These tables keep each finding with its failing case, its severity, the fix,
+and the test or run that now covers it. Figures name the run that made them (bench, corner, commit),
+and every row of the sign-off configurations is also run by ``signoff run`` in CI.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -21,70 +25,203 @@ its severity, the fix, and the test or run that now covers it. Figures name the 
      - blocking
      - Input and reference devices in isolated p-wells with each body tied to its source, a folded
        stage in place of the stacked PMOS source, weak inversion.
-     - Project row otra_headroom (at least 50 mV) on the otra bench at every corner, which also
-       prints the reference current. At ss_cold 74 mV and 0.93 uA (otra, ss_cold, commit ad1825a).
+     - Project row otra_headroom (at least 50 mV) on the otra_dc bench at all five corners in
+       ``signoff/otra_dc.toml``, which also holds the reference current to 0.9 to 1.1 uA. 65.4 mV and
+       0.98 uA at ss_cold with the drawn fingers (otra_dc, ss_cold, commit 243d6f6).
    * - 2
      - OTRA input resistance in series with C1 and C2 widens the bandwidth with code (31 kHz at code 15
        in the first budget, by hand calculation).
      - blocking
-     - A MIM capacitor Cx from the other input of each integrator to vcm cancels the lead.
-     - otra bench prints r_in at every corner, 5.8, 6.5 and 7.3 kOhm at ss_cold, tt and ff_hot (otra,
-       commit ad1825a). ac bench rows bw_abs and bw_flat at every corner.
+     - Each integrator's inputs carry equal conductance, and the capacitance left unbalanced between
+       them makes a lead through the input resistance that cancels the lags at every code.
+     - otra bench prints r_in on the drawn cell: 5.5, 6.2 and 7.0 kOhm at ss_cold, tt and ff_hot
+       (otra, extracted, commit 431bd2b). ac rows bw_abs and bw_flat at every corner: the bandwidth
+       varies 0.5% over the codes at tt (ac, tt, commit 6ef0cfd).
    * - 3
      - Summer lag narrows the bandwidth with code (12 kHz at code 15 in the first budget, by hand
        calculation).
      - blocking
-     - R2, Rin and the bank scaled down four times, the summer takes its own small Cc3 on ``comp``,
-       and Ca across Ra cancels the rest.
-     - ac bench prints the bandwidth at all 16 codes at every corner. bw_flat 4.1% at tt (ac, tt,
-       commit ad1825a).
+     - R2, Rin and the bank scaled down four times, the summer takes its own small Cc3 on ``comp``, the
+       bank keeps every string on the summing node so the lag is the same at every code, and Ca across
+       Ra cancels it.
+     - ac bench prints the bandwidth at all 16 codes at every corner; the summer lag measured 33.0 ns
+       at codes 8 and 15 at tt (ac, tt, commit 79a961d).
    * - 4
      - Integrator loops lack phase margin once C1 or C2 looks like a short (about 24 degrees).
      - blocking
-     - A Miller MIM on each ``comp`` pin, counted in C1 and C2. The summer's Cc3 was raised to 0.3 pF
-       after it showed 50.6 degrees at ff_hot and code 0 (stb, ff_hot, commit 3baa3fd).
+     - A Miller MIM on each ``comp`` pin, counted in C1 and C2. The summer's Cc3 is 0.3 pF.
      - stb bench at every corner, OTRA 3 at codes 0, 8 and 15, and a second pass with both discharge
-       switches held closed. Worst 68.0 degrees (stb, ff_hot, commit ad1825a).
+       switches held closed. 74.7, 77.9 and 80.9 degrees at ff_hot, 59.4 degrees for OTRA 2 with its
+       switch closed (stb, ff_hot, commit e98d4b7).
    * - 5
      - Finite transresistance of 10 MOhm adds 4 kHz of bandwidth and fails bw_abs at ff_hot.
      - serious
      - Cascoded current-differencing mirror, transresistance above 200 MOhm.
-     - Project row otra_transresistance (at least 100 MOhm) on the otra bench at every corner
-       (213 MOhm at ff_hot, otra, ff_hot, commit ad1825a), and bw_abs at ff_hot.
+     - Project row otra_transresistance (at least 100 MOhm) on the otra bench at every corner, 217 MOhm
+       at ff_hot on the drawn cell (otra, ff_hot, extracted, commit 431bd2b).
    * - 6
      - Trim window closes once the OTRA errors are counted (code 15 under 305 kHz at tt).
      - serious
-     - The window is set with the OTRAs in place, and the segmented bank spans 188 to 320 kHz at tt.
-     - ac bench at every corner and its 30-sample mismatch rows. Worst sample 1.99% after trim and
-       a 4.90% step (ac, tt, 30 samples, commit c0196a5).
+     - The window is set with the OTRAs in place, and the four-segment bank spans 183.5 to 325.6 kHz
+       at tt.
+     - ac bench at every corner and its 30-sample mismatch rows.
    * - 7
      - Coupled resonator start-up. 150 mV left on C1 at release rings through all three outputs.
      - serious
      - Discharge switches held closed until ``ready``.
-     - startup bench at every corner watches ``vbp``, ``vlp`` and ``vsum``. A second run of the same bench
-       puts 1.8 pC on C1 just after release (150 mV on the nominal 12 pF, 129 mV at ss_cold) and prints
-       the deviation from 40 us on as a stretch row. At ss_cold it is 14.3 mV, under the 20 mV of
-       out_settle (startup, ss_cold, commit a5007e9).
+     - startup bench at every corner watches ``vbp``, ``vlp`` and ``vsum``. Its second run puts 1.8 pC
+       on C1 0.1 us after the release that the first run measured and prints the deviation from 40 us
+       on as a stretch row: 15.2 mV at ss_cold (startup, ss_cold, commit e98d4b7).
    * - 8
      - The bench reference keeps flowing in power-down and either enters vdd or parks ``ibias`` at
        the bench's supply.
      - serious
      - In power-down the reference is steered to vss. Only the mirror outputs are cut.
-     - sleep bench at every corner prints V(ibias). 2.4 mV at ff_hot (sleep, ff_hot, commit
-       ad1825a).
+     - sleep bench at every corner prints V(ibias): 2.4 mV at ff_hot, and 1.6 nA of sleep current
+       (sleep, ff_hot, commit e98d4b7).
    * - 9
      - Noise budget does not close (resistors alone 70 uVrms in the first values).
      - serious (stretch row)
      - Impedance scaling of finding 3. The OTRA share is still far over its budget.
-     - noise bench prints the resistors' and the OTRAs' shares. 618 uVrms in all, 45 uVrms from
-       resistors (noise, tt, commit ad1825a). Unmet and listed in ``signoff/pending``.
+     - noise bench prints the resistors' and the OTRAs' shares: 669 uVrms in all, 63 uVrms from
+       resistors (noise, tt, commit e98d4b7). Unmet and listed in ``signoff/pending``.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
    * - 10
-     - Passive corner against the far temperature end. Low R and C at -40 C push code 0 above
-       250 kHz, and high R and C at 85 C pull code 15 below it. The plan's bank gave at most 1.59 to 1.
+     - Passives against transistors. At ss, 1.62 V, -40 C with low R and C the trim missed by 3.73%,
+       the bandwidth by 32.1% and the carrier by 19.86 dB; at ff, 1.98 V, 85 C with high R and C the
+       trim missed by 4.32%. The MOS corners alone moved f0 by 1.6% and the bandwidth by 1.5%.
+     - blocking
+     - The MOS-corner shift was the resistors' width, which follows the poly critical dimension of the
+       transistor corner, not the OTRA: the absolute-value resistors are 1.41 um wide. The two cases
+       are corners of ``signoff/crossings.toml``.
+     - ``make share`` measures the OTRA's share against ideal OTRAs at ss and ff with typical passives.
+       ``signoff/crossings.toml`` holds every row of the filter at ss_lowrc_cold and ff_highrc_hot in
+       CI. The bandwidth row there is unmet by 0.10% (30.10% at ff_highrc_hot, ac, commit 6ef0cfd) and
+       listed with its four attempts. ``make crossings`` runs the block benches at ss_cold with 1.98 V
+       and ff_hot with 1.62 V.
+   * - 11
+     - A 1.70 trim span cannot cover both crossings (code 0 at 256.9 kHz and code 15 at 244.9 kHz from
+       the passives alone).
+     - blocking
+     - Four-segment bank, 1.775 span at tt with every step at or under 4.14%.
+     - ac at all five corners: f0 after trim within 1.91% everywhere, worst step 4.14% (ac, commit
+       6ef0cfd), 4.37% with 30 mismatch samples at tt (make test, commit 243d6f6).
+   * - 12
+     - The bandwidth window has no room for code dependence and OTRA drift.
+     - blocking
+     - Complete, code-independent cancellation (finding 2), chosen over a lower input resistance
+       because the OTRA's own share of f0 moved by under 0.01% between ss and ff and by 0.43% over
+       temperature, inside its 1% budget (``make share``, commit d0204a7).
+     - ac, bw_flat and bw_abs at five corners. bw_flat is 2.44% at worst (ff_hot); bw_abs is unmet
+       at the high-RC hot and low-RC cold ends by up to 0.24% (finding 10).
+   * - 13
+     - Summer-lag cancellation misses the input-resistance factor, 1.20 at code 0 and 1.71 at code 15,
+       so no single Ca fits every code.
      - serious
-     - Passives budgeted at x0.76 to x1.36 of nominal. The segmented bank gives near-equal f0 ratios
-       over 188 to 320 kHz at tt (ratio 1.70).
-     - Project rows f0_trim_crossing, bw_abs_crossing and bw_flat_crossing run ac at -40 and 85 C at
-       both extreme corners. 0.66% after trim at ff_hot and -40 C, 1.37% at ss_cold and 85 C, and a
-       bandwidth error of 28.6% and 27.9% (ac, commit ad1825a). The bandwidth error was 31.2% at
-       ff_hot and -40 C before Rq was lengthened by 2% (ac, commit c0196a5).
+     - The bank ties every off string to ``vcm``, so the summing node's conductance and the factor are
+       the same at every code, and a lead through the input resistance on OTRA 1 cancels the factor's
+       own part.
+     - ac, bw_flat at five corners; the summer lag measured 33.0 ns at codes 8 and 15 at tt (ac, tt,
+       commit 79a961d).
+   * - 14
+     - The release timer follows C_MIM x vdd, 2.0 to 2.92 us, so the kick at 2.6 us lands before the
+       release at high C.
+     - serious
+     - The ramp charges from vss to a matched detector's gate voltage at the same 1 uA, with no supply
+       term, and the kick is timed from the measured release.
+     - ``make release`` runs the release bench over 81 combinations of process, MIM, supply and
+       temperature: the release comes at least 0.18 us after every OTRA bias settles and at least
+       0.20 us before 2.6 us (release, commit a57b36e). startup prints the kick figures at every
+       corner.
+   * - 15
+     - The OTRA's locked row must see its worst summer load.
+     - minor
+     - The otra bench's summer takes the product's 0.3 pF Cc3 and 94 kOhm alone on its summing node,
+       the code-0 load of the first bank. That is lighter than any load the product's summing node has
+       now that every bank string stays on it, so the bench sees the summer's highest loop gain.
+     - ``signoff/otra.toml`` runs the otra bench on the extracted cell: otra_pm 72.3, 74.4 and 70.4
+       degrees at tt, ss_cold and ff_hot (otra, extracted, commits 431bd2b and d0bd8d3).
+
+Blocks at the crossings
+-----------------------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges on commit
+243d6f6. The supply crossings come from ``make crossings`` (ss_cold at 1.98 V, ff_hot at 1.62 V), and
+the passive crossings from the ``signoff run`` of ``signoff/crossings.toml`` in ``make test``. The otra
+bench loads the cell with ideal resistors and capacitors, so at the passive crossings it equals its run
+at ss_cold and ff_hot in ``signoff/otra.toml``. Rows that the specification sets at tt alone were not
+judged at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 19 19
+
+   * - Block, bench, figures
+     - ss_cold, 1.98 V
+     - ff_hot, 1.62 V
+     - ss_lowrc_cold
+     - ff_highrc_hot
+   * - bank and filter, ac: trim error, worst step, worst bandwidth error
+     - 1.41%, 4.15%, 23.6%
+     - 0.96%, 4.13%, 18.4%
+     - 0.71%, 4.12%, 29.8%
+     - 1.91%, 4.14%, 30.1% (unmet)
+   * - bias and reset switches, startup: release, supply at 3 us, output settle
+     - 2.33 us, 0.41%, 1.07 mV
+     - 1.79 us, 0.03%, 1.04 mV
+     - 1.96 us, 0.04%, 1.07 mV
+     - 2.16 us, 0.41%, 1.19 mV
+   * - bias, sleep: supply current asleep
+     - 0.39 nA
+     - 1.4 nA
+     - not run
+     - not run
+   * - OTRA, otra: transresistance, summer phase margin, input resistance
+     - 274 MOhm, 74.5 deg, 5.43 kOhm
+     - 198 MOhm, 70.5 deg, 7.05 kOhm
+     - as ss_cold: 244 MOhm, 74.4 deg
+     - as ff_hot: 217 MOhm, 70.4 deg
+   * - filter loops, stb: phase margin of OTRA 1, 2 and 3
+     - 77.9, 79.1, 84.9 deg
+     - 75.2, 78.3, 81.0 deg
+     - 74.2, 77.2, 81.4 deg
+     - 78.9, 79.9, 84.4 deg
+   * - filter, carrier: carrier over the octave tone
+     - 25.4 dB
+     - 21.9 dB
+     - 21.2 dB
+     - 25.7 dB
+
+Repairs from the second review
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Fix
+     - Test or run
+   * - The noise bench printed ``vn_out_uvrms`` in volts.
+     - It prints uV.
+     - noise, tt: 1452 uVrms at the output (commit e98d4b7).
+   * - The bank's isolated wells load the summing node with about 0.2 pF that the netlist left out.
+     - The bank's switches now sit at its far end, with their wells at ``vlp`` and ``vcm``; an
+       estimated 250 fF stands on each in the top level until the bank is drawn.
+     - Every filter bench.
+   * - The supply current rang from one time step to the next under the trapezoidal method (41 uA peak
+       to peak around the release at ss_lowrc_cold).
+     - Every bench that measures a supply current runs with Gear integration.
+     - startup, sleep, release and otra.
