@@ -35,6 +35,7 @@ SHARE_CORNERS := tt ss_typ ff_typ tt_cold tt_hot
 SHARE_RUNS := build/share
 
 share: check-kit
+	@mkdir -p build
 	@echo "running ac with transistor OTRAs"
 	@signoff sim benches/share/share.toml ac --corner $(subst $(space),$(comma),$(SHARE_CORNERS)) --samples 0 \
 	  --out $(SHARE_RUNS)/transistor > $(SHARE_RUNS).transistor.log 2>&1 || echo "note: a row was missed, see $(SHARE_RUNS).transistor.log"
@@ -47,6 +48,7 @@ RELEASE_CORNERS := tt,ss_typ,ff_typ,tt_low,tt_high,ss_low,ss_high,ff_low,ff_high
 
 # The release bench probes each OTRA's output source by name, so it runs on the schematic.
 release: check-kit
+	@mkdir -p build
 	@echo "running the release bench over MIM, supply and temperature"
 	@signoff sim benches/release/release.toml release --corner $(RELEASE_CORNERS) --samples 0 --schematic \
 	  --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --out build/release > build/release.log 2>&1 \

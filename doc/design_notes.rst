@@ -306,7 +306,7 @@ Wide Rq tilted the bandwidth
 
 Bandwidth at the crossings
    The bandwidth misses its 30% row by up to 0.24% where high R and C meet 85 C and where low R and
-   C meet -40 C: 30.10% at ff_highrc_hot, 30.24% at ss_cold and 85 C and 30.12% at ff_hot and -40 C,
+   C meet -40 C: 30.10% at ff_highrc_hot, 30.24% at ss_cold and 85 C and 30.13% at ff_hot and -40 C,
    with 29.78% at ss_lowrc_cold (ac, commit 6ef0cfd, with the bandwidth centred between the two ends).
    With ideal OTRAs the passives alone span a bandwidth ratio of 1.835 between these ends, of the 1.857
    that 17.5 to 32.5 kHz allows. The rest goes to a code slope that follows temperature: the bandwidth
