@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all check-kit lock sim share release crossings layout pictures test pytest signoff pending clean
+.PHONY: all check-kit lock sim share release crossings mismatch layout pictures test pytest signoff pending clean
 
 all: sim
 
@@ -66,6 +66,16 @@ crossings: check-kit
 	@signoff sim signoff/paltra.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 \
 	  --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log 2>&1 || echo "note: a row was missed"
 	@cat build/crossings/*/spec/table.md
+
+MISMATCH_SAMPLES := 200
+JOBS ?= 3
+
+mismatch: check-kit layout
+	@mkdir -p build
+	@echo "running ac at tt with $(MISMATCH_SAMPLES) mismatch samples"
+	@signoff sim signoff/paltra.toml ac --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch \
+	  > build/mismatch.log 2>&1 || echo "note: a row was missed, see build/mismatch.log"
+	$(PYTHON) benches/mismatch.py build/mismatch/spec/ac
 
 layout:
 	@echo "drawing the OTRA"

@@ -1,0 +1,60 @@
+* PALTRA OTRA positions for the model
+vsupply vdd 0 {vdd}
+* vcm held, so the fold and reference follow no bench network
+vvcm vcm 0 {vdd/2}
+vawake pdawake 0 0
+vawakeb pdbawake 0 {vdd}
+
+* band-pass integrator, OTRA 1
+xbp inpbp innbp outbp compbp vcm ibbp pdawake pdbawake vdd 0 paltra_otra
+isinkbp ibbp 0 2u
+vsensebpp netpbp inpbp 0
+vsensebpn netnbp innbp 0
+rabp netpbp vcm 127k noisy=0
+rx1bp netpbp vcm 124k noisy=0
+cx1bp netpbp vcm 7.7p
+c1bp outbp netnbp 10.1p
+rqbp outbp netnbp 556k noisy=0
+rbbp netnbp vcm 70.3k noisy=0
+caccbp netnbp 0 0.6p
+xccbpa compbp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xccbpb compbp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+rloadbp outbp vcm 70.3k noisy=0
+cloadbp outbp 0 2p
+iinjbpp 0 netpbp dc 0 ac 0
+iinjbpn 0 netnbp dc 0 ac 0
+
+* low-pass integrator, OTRA 2
+xlp inplp innlp outlp complp vcm iblp pdawake pdbawake vdd 0 paltra_otra
+isinklp iblp 0 2u
+vsenselpp netplp inplp 0
+vsenselpn netnlp innlp 0
+rclp netplp vcm 70.3k noisy=0
+cx2lp netplp vcm 6p
+c2lp outlp netnlp 10.1p
+* DC feedback that holds the input offset current, as Rq does for OTRA 1
+rdclp outlp netnlp 556k noisy=0
+rx2lp netnlp vcm 70.3k noisy=0
+cacclp netnlp 0 2.2p
+xcclpa complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcclpb complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Rb and the bank's on strings
+rloadlp outlp vcm 35k noisy=0
+cloadlp outlp 0 2.3p
+iinjlpp 0 netplp dc 0 ac 0
+iinjlpn 0 netnlp dc 0 ac 0
+
+* summer, OTRA 3
+xsum inpsum innsum outsum compsum vcm ibsum pdawake pdbawake vdd 0 paltra_otra
+isinksum ibsum 0 2u
+vsensesump netpsum inpsum 0
+vsensesumn netnsum innsum 0
+rtiesum netpsum vcm 1 noisy=0
+* Rin and the whole bank
+rinsum netnsum vcm 7.8k noisy=0
+r2sum outsum netnsum 50.1k noisy=0
+xccsum compsum outsum sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+rloadsum outsum vcm 127k noisy=0
+cloadsum outsum 0 0.2p
+iinjsump 0 netpsum dc 0 ac 0
+iinjsumn 0 netnsum dc 0 ac 0
