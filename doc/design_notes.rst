@@ -184,6 +184,87 @@ code 15, which is the code slope that keeps the crossings 0.1 to 0.24% over the 
 first cut the same run gave 0.43% for f0 and 0.82% for the bandwidth (``make share``, commit d0204a7),
 where the bandwidth was not flat over the codes at any temperature.
 
+Model of errors and noise
+-------------------------
+
+``model/paltra_model.py`` writes the filter as nodal equations on its eight signal nodes (n3, vsum,
+p1, n1, vbp, p2, n2, vlp) at each frequency, with vcm as ground:
+
+- each resistor string is a uniform RC line of its units to its body, so its body lag is in the
+  equations (y11 = theta coth(theta) / R, y12 = -theta / sinh(theta) / R, theta^2 = s R C_body);
+- the bank is its admittance into the summing node from ``vlp`` and its own admittance at that node,
+  at each code;
+- each OTRA is out = Z(s) (alpha(s) Ip - In), with Z(s) = Rm0 / ((1 + s/w1)(1 + s/w2)), a p-path gain
+  alpha with its lag, and a two-by-two admittance matrix of its pins. The summer's p pin sits at vcm
+  and still carries current, because the n pin's signal moves the conveyor's common gate.
+
+With ideal OTRAs and no body capacitance the equations give the published result,
+w0^2 = Gc (Gb + Ga G1 / G2) / (C1' C2'), a bandwidth of Gq / C1' and a centre gain of
+(Rq / Ra)(R2 / Rin), where C1' and C2' include the Miller capacitors. ``tests/test_paltra_model.py``
+holds the equations to that.
+
+The command bench ``model`` (``benches/model.py``) takes every parameter from block simulations at its
+corner, through the corner's header and the listed cells:
+
+- ``benches/model/passives.sp``: each resistor unit at 1 Hz and its body capacitance, a second length
+  of each width to split head from body, each MIM unit and the accumulated PMOS unit at 250 kHz;
+- ``benches/model/bank.sp``: the bank's two admittances at 250 kHz at all 16 codes;
+- ``benches/model/otra.sp``: the extracted OTRA in its three positions with the product's compensation
+  MIM and loads near the filter's (``otra_positions.spice``), Rm0 at 0.01 Hz, then Z, alpha and the
+  pin matrix at 250 kHz from one injection into each pin, and the input current noise at the n pin
+  from 150 to 400 kHz;
+- ``benches/model/filter.sp``: the filter's response at all 16 codes on transistors, the figure that
+  the model is held to. f0 and the bandwidth of both come from one Python measurement
+  (``model/measure.py``), the geometric mean of the -3 dB edges as in the ac bench.
+
+Mismatch
+   Each resistor string moves by sigma_unit / sqrt(units). A unit's sigma combines its body,
+   2.06e-2 / sqrt(w l), and its head, 6.3e-2 / sqrt(w) on the head's share of the unit; a MIM unit's is
+   4.7e-3 / sqrt(w l). The command reads these Pelgrom coefficients from the kit's
+   ``models_global.spice`` (sw_mm_sky130_fd_pr__res_high_po, sw_mm_sky130_fd_pr__res_generic_po_head,
+   sw_mm_cmim). That gives 0.91% for the 0.69 um unit, 0.44 to 0.45% for the 1.41 um units of Ra,
+   Rb, Rc and the balance strings, and 0.19% for the Rq unit (model, tt, commit 45ba697). The bank and
+   the OTRAs take their mismatch from 30 fixed-seed samples of their own block decks with the kit's
+   mismatch models switched on (seeds 1 to 30), and each draw picks one sample for the bank and one
+   for each OTRA position. The OTRA's input offset from those samples is 1.35 to 1.89 mV (one sigma)
+   over the positions and corners. An offset does not move f0 in the linear model, but the p-path
+   gain, its lag and the pin admittances of the same samples do. The Miller capacitors, the
+   accumulated PMOS capacitors and the wire estimates are taken at their nominal values. The 200
+   draws use a fixed seed (7).
+
+Noise
+   The estimate adds the thermal noise of every string (4kT/R), of the bank (4kT Re Y) and each OTRA's
+   input current noise at its n pin, each through its own transfer to ``vbp``, integrates from 150 to
+   400 kHz at code 8 and divides by the centre gain. It is an estimate: it leaves out the bias
+   block, the switches and the test fixture, which the noise bench's ``.noise`` includes.
+
+.. list-table:: Model against transistors (model bench, commit 45ba697)
+   :header-rows: 1
+
+   * - Corner
+     - f0 error, worst code
+     - trim yield, 200 draws
+     - worst trimmed error
+     - noise estimate
+   * - tt
+     - 0.70%
+     - 100%
+     - 2.06%
+     - 666 uVrms (``.noise``: 669 uVrms)
+   * - ss_cold
+     - 0.52%
+     - 100%
+     - 2.02%
+     - 699 uVrms
+   * - ff_hot
+     - 0.99%
+     - 100%
+     - 2.08%
+     - 628 uVrms
+
+The ``.noise`` figure is the noise bench's at tt (``make test``, commit 243d6f6); the noise bench runs
+at tt only.
+
 Schematic against extracted
 ---------------------------
 
@@ -357,3 +438,22 @@ Noise over its stretch row
    current-differencing mirror inject current noise straight into the virtual-ground nodes, where the
    feedback resistors turn it into voltage. Lower noise needs a conveyor whose bias devices are
    degenerated or far longer, which is not yet designed. The row is printed as unmet and listed.
+
+Summer pin current left out of the model
+   The first model gave f0 0.1% low at code 0 and 1.2% high at code 15, and a bandwidth falling 5%
+   over the codes where the transistors hold it flat (model, tt, working tree of commit 08601a9). The
+   model took the summer's p pin, which sits at vcm, to carry no current. With sense sources on OTRA 3
+   in the filter at code 15, the p pin carried 17% of the n pin's current, and the summer's
+   transresistance measured through both pins matched the block's. Each OTRA now has an admittance
+   matrix of its two pins from one injection into each, and the worst f0 error is 0.70% at tt.
+
+Low-pass position without DC feedback
+   The model's low-pass OTRA position had only C2 around it, so a mismatch sample with its input
+   offset current ran the output to a rail, its transresistance at 250 kHz came out at a few hundred
+   Ohm and the pole fit stopped the bench (model, tt, seed 3). A 10 MOhm feedback resistor still let
+   seed 4 saturate. A 556 kOhm resistor, as Rq gives OTRA 1, now holds the output.
+
+Mismatch seed in the deck
+   An ``.option seed`` line after the corner's header left every mismatch sample of the OTRA deck
+   equal, because the header's own seed wins. The command now writes a copy of the header with the
+   mismatch switch on and each sample's seed.

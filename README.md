@@ -85,8 +85,25 @@ OTRA budgets are held too: transresistance of at least 100 MOhm (217 MOhm at ff_
 supply at tt (79.8 uA), and, on the schematic in `signoff/otra_dc.toml`, at least 50 mV of headroom
 (65.4 mV at ss_cold). A second run of the startup bench puts 1.8 pC on C1 0.1 us after the release and
 prints the worst output deviation from 40 us on as a stretch row (15.2 mV at ss_cold). `ready` rises
-at 1.78 to 2.37 us at the three locked corners. The model rows are not built yet. Every unmet row and
-every part not yet built is listed in `signoff/pending`.
+at 1.78 to 2.37 us at the three locked corners. Every unmet row and every part not yet built is listed
+in `signoff/pending`.
+
+### Model
+
+The Python model (`model/paltra_model.py`) takes its parameters from block simulations at each corner
+and is held to the transistors by the command bench `model` (`signoff sim` of `signoff/paltra.toml`,
+commit 45ba697): the unit resistors and capacitors, the bank at 16 codes and the extracted OTRA in its
+three positions, then the filter's ac at 16 codes with the extracted OTRA.
+
+| Row | Limit | tt | ss_cold | ff_hot | Comes from |
+|---|---|---|---|---|---|
+| model against transistors on f0, worst code | <= 3% | 0.70% | 0.52% | 0.99% | model and extracted OTRA |
+| draws of 200 that trim within 3% (stretch) | >= 99% | 100% | 100% | 100% | model |
+| worst trimmed f0 error over the draws | | 2.06% | 2.02% | 2.08% | model |
+| input noise, 150 to 400 kHz, estimate | | 666 uVrms | 699 uVrms | 628 uVrms | model |
+
+The noise estimate stands beside the noise bench's `.noise` figure of 669 uVrms at tt. How the model is
+built and where each mismatch coefficient comes from is in the design notes.
 
 ## Pins
 
