@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 
 from model import measure  # noqa: E402
-from model.paltra_model import Filter, Otra, String, band_pass, ideal_centre, input_noise, with_mismatch  # noqa: E402
+from model.paltra_model import Filter, Otra, String, band_pass, input_noise, with_mismatch  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 CODES = range(16)
@@ -174,7 +174,7 @@ def unit_sigmas(units, coefficients):
         sigmas[unit] = math.hypot(body_sigma * (resistance - head) / resistance, head_sigma * head / resistance)
     for side, length in MIM_SIDES.items():
         sigmas[f"mim{side}"] = coefficients["mim"] / length
-    return sigmas, heads
+    return sigmas
 
 
 def draws(filter_, units, sigmas, bank_samples, otra_samples, count, seed):
@@ -185,9 +185,9 @@ def draws(filter_, units, sigmas, bank_samples, otra_samples, count, seed):
                    for name, (unit, units) in STRINGS.items()}
         capacitors = {}
         for name, parts in CAPACITORS.items():
-            total = sum(count_ * units[f"mim{side}_f"] for side, count_ in parts.items())
-            moved = sum(rng.normal(0, sigmas[f"mim{side}"] * math.sqrt(count_)) * units[f"mim{side}_f"]
-                        for side, count_ in parts.items())
+            total = sum(number * units[f"mim{side}_f"] for side, number in parts.items())
+            moved = sum(rng.normal(0, sigmas[f"mim{side}"] * math.sqrt(number)) * units[f"mim{side}_f"]
+                        for side, number in parts.items())
             capacitors[name] = moved / total
         transfer, self_admittance = bank_samples[rng.integers(len(bank_samples))]
         blocks = {"bank_transfer": transfer, "bank_self": self_admittance}
@@ -267,7 +267,7 @@ def main():
         print(f"otra_{position}_offset_sigma_mv = {spread:.4g}")
 
     # trim yield over the draws
-    sigmas, heads = unit_sigmas(units, kit_coefficients(header))
+    sigmas = unit_sigmas(units, kit_coefficients(header))
     for unit in UNITS:
         print(f"unit_{unit}_sigma_pct = {100 * sigmas[unit]:.4g}")
     print(f"model: {DRAWS} mismatch draws", flush=True)
@@ -283,4 +283,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"error: {error}")
