@@ -123,8 +123,9 @@ built and where each mismatch coefficient comes from is in the design notes.
 
 You need ngspice (45 is used here), the SKY130 PDK under `$PDK_ROOT` (the folder that holds
 `sky130A`), Python 3 with the klayout module (`$PYTHON_EXE`, or `python3` with `klayout` from
-`requirements.txt`) and the `signoff` command, the project's sign-off tool. pytest runs the
-measurement tests.
+`requirements.txt`) and the `signoff` command, the project's sign-off tool. The model and the
+measurement code need numpy, the plots matplotlib, and pytest runs the measurement tests; all three
+are in `requirements.txt`.
 
 Run the main job, the ac and thd benches at typical. It prints f0 and the bandwidth at every code, the
 trimmed code, the THD and the output swings:
@@ -157,18 +158,19 @@ To run one bench at one corner while you work:
 signoff sim signoff/paltra.toml ac --corner ss_cold --samples 0
 ```
 
-Three longer runs are kept out of CI, and their results are recorded in the design notes and the
-review table:
+Four longer runs are kept out of CI, and their results are recorded in the design notes, the review
+table and the datasheet:
 
 | Target | Runs |
 |---|---|
 | `make share` | ac with transistor OTRAs and with ideal ones at tt, ss and ff with typical passives and at -40 and 85 C, and the OTRA's share of f0 and bandwidth |
 | `make release` | the release bench over 81 combinations of process, MIM, supply and temperature |
 | `make crossings` | ac, startup, sleep, stb, carrier and otra at ss_cold with 1.98 V and at ff_hot with 1.62 V |
+| `make mismatch` | ac at tt with 200 fixed-seed mismatch samples, then the worst trimmed f0, the worst step, the share that trims within 3% and every failed sample (`benches/mismatch.py`) |
 
 | Configuration | Kind | Holds |
 |---|---|---|
-| `signoff/paltra.toml` | models | every locked row at tt, ss_cold and ff_hot, the OTRA budgets, the passive-temperature rows, the kick stretch row, the planted bank fault |
+| `signoff/paltra.toml` | models | every locked row at tt, ss_cold and ff_hot, the model bench, the OTRA budgets, the passive-temperature rows, the kick stretch row, the planted bank fault and the planted Rb fault that the model row catches |
 | `signoff/crossings.toml` | models | the filter's rows, named by the project, at ss_lowrc_cold and ff_highrc_hot |
 | `signoff/otra.toml` | analog | the drawn OTRA: DRC, LVS, extraction, its locked phase-margin row and the planted layout fault |
 | `signoff/otra_dc.toml` | models | the OTRA's headroom and reference current on the schematic, at all five corners |
