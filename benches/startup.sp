@@ -81,6 +81,11 @@ while run < 2
     else
       echo "error: ready never rose"
     end
+
+* waveform for the datasheet
+    set wr_singlescale
+    set wr_vecnames
+    wrdata startup_wave.txt idd v(vbp) v(vlp) v(xdut.ready)
   end
 
 * kicked start-up: band-pass step and low-pass ring
