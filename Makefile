@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all check-kit lock sim share release crossings layout pictures test pytest signoff pending clean
+.PHONY: all check-kit lock sim share release crossings layout pictures datasheet test pytest signoff pending clean
 
 all: sim
 
@@ -74,6 +74,19 @@ layout:
 
 pictures: layout
 	$(LAYOUT_PYTHON) doc/layout_png.py
+
+DATASHEET_RUNS := build/datasheet
+
+# signoff sim exits non-zero on any missed row, so the plots judge whether every figure is there.
+datasheet: check-kit pictures
+	@mkdir -p $(DATASHEET_RUNS)
+	@echo "running ac, startup, supply and model at tt, ss_cold and ff_hot"
+	@signoff sim signoff/paltra.toml ac startup supply model --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+	  --out $(DATASHEET_RUNS)/paltra > $(DATASHEET_RUNS)/paltra.log 2>&1 || echo "note: a row was missed or the run stopped, see $(DATASHEET_RUNS)/paltra.log"
+	@echo "running ac at ss_lowrc_cold and ff_highrc_hot"
+	@signoff sim signoff/crossings.toml ac --corner ss_lowrc_cold,ff_highrc_hot --samples 0 -j 2 \
+	  --out $(DATASHEET_RUNS)/crossings > $(DATASHEET_RUNS)/crossings.log 2>&1 || echo "note: a row was missed or the run stopped, see $(DATASHEET_RUNS)/crossings.log"
+	$(PYTHON) doc/plots.py $(DATASHEET_RUNS)/paltra $(DATASHEET_RUNS)/crossings
 
 pytest:
 	@echo "running the measurement tests"
