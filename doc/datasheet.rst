@@ -123,6 +123,11 @@ Power-down and wake-up
    final amplitude at tt (startup and carrier, make test on commit 243d6f6). Every start-up figure was
    run with the code already set, so set the code before you enable the filter.
 
+   While the bias comes up, the supply current peaks at 2.3 mA about 0.38 us after pd falls, and
+   both outputs swing to about 1.65 V before they return to vcm. The first microsecond draws 0.53 nC
+   from vdd (startup, tt, ``make datasheet`` on commit 4e06b52). Size the supply's decoupling for that
+   peak, and ignore the outputs until 40 us.
+
 Trim
    Drive code0 to code3 with static CMOS levels, 0 or vdd. The testbench drives them through 1 kOhm.
    f0 rises with every code step, by at most 4.14% a step (4.37% in the worst of 30 mismatch samples),
@@ -171,6 +176,9 @@ Supply to output
 Plots
 -----
 
+The plots come from the runs of ``make datasheet`` on commit 4e06b52, drawn by ``doc/plots.py`` once
+it read the model bench's log from ``command.log``.
+
 f0 and bandwidth at every code and corner, with the trimmed code circled (ac, ``make datasheet``).
 The dashed lines are 250 kHz and 25 kHz, and the dotted lines are 25 kHz +/-30%.
 
@@ -204,7 +212,8 @@ crossing rows at ss_lowrc_cold and ff_highrc_hot, and the temperature-end rows a
 each at -40 and 85 C. The figure is the worst over those corners.
 "Extracted" means the extracted OTRA in all three positions with the other blocks as schematics.
 "make test, 243d6f6" is the ``signoff run`` of ``make test`` on commit 243d6f6, and the circuits are
-unchanged since. "sim BENCH, ecbc8a5" is ``signoff sim`` of that bench on commit ecbc8a5.
+unchanged since. "sim BENCH, ecbc8a5" is ``signoff sim`` of that bench on commit ecbc8a5, and "sim
+model, 4e06b52" the model bench in ``make datasheet`` on commit 4e06b52.
 
 .. list-table::
    :header-rows: 1
@@ -362,16 +371,16 @@ unchanged since. "sim BENCH, ecbc8a5" is ``signoff sim`` of that bench on commit
      - make test, 243d6f6
    * - model against transistors on f0, worst code
      - <= 3%
-     - (to be filled from the model run)
-     - (to be filled from the model run)
-     - model
-     - (to be filled from the model run)
+     - 0.99%
+     - ff_hot
+     - model and extracted
+     - sim model, 4e06b52
    * - model, share of 200 mismatch draws trimmable to 3% (stretch)
      - >= 99%
-     - (to be filled from the model run)
-     - (to be filled from the model run)
+     - 100%
+     - all three
      - model
-     - (to be filled from the model run)
+     - sim model, 4e06b52
    * - output noise, 150 to 400 kHz, over the centre gain (stretch)
      - <= 60 uVrms at tt
      - 669 uVrms, unmet
@@ -515,9 +524,42 @@ give most of it and the resistors 63 uVrms.
 Model
 -----
 
-The Python model of the filter takes its parameters from the OTRA, bank and bias benches at the same
-corner and is compared with the transistors at all 16 codes.
+The Python model of the filter (``model/paltra_model.py``) takes its parameters from block
+simulations at the same corner: the unit resistors and capacitors, the trim bank at every code and the
+extracted OTRA in its three positions. The model bench compares it with the transistors at all 16
+codes (model, ``make datasheet`` on commit 4e06b52):
 
-- Model against transistors on f0: (to be filled from the model run)
-- Noise estimate of the model over 150 to 400 kHz: (to be filled from the model run)
-- Mismatch sweep, 200 draws trimmed to the nearest code: (to be filled from the model run)
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model against transistors on f0, worst code
+     - 0.70%
+     - 0.52%
+     - 0.99%
+   * - draws of 200 that trim within 3% of 250 kHz
+     - 100%
+     - 100%
+     - 100%
+   * - worst trimmed f0 error over the draws
+     - 2.06%
+     - 2.02%
+     - 2.08%
+   * - input noise over 150 to 400 kHz at code 8, estimate
+     - 666 uVrms
+     - 699 uVrms
+     - 628 uVrms
+
+The draws move each resistor string by the kit's Pelgrom coefficients (0.91% a unit for the 0.69 um
+unit, 0.19 to 0.45% for the 1.41 um units) and each MIM unit likewise, and take the bank and the
+OTRAs from 30 fixed-seed mismatch samples of their own block benches. The model's noise estimate
+counts the resistors' thermal noise and each OTRA's input current noise. It stands beside the noise
+bench's ``.noise`` figure of 669 uVrms at tt, which also counts the bias block, the switches and the
+fixture.
+
+Mismatch sweep on transistors
+   ``make mismatch`` runs the ac bench at tt with 200 fixed-seed mismatch samples on the extracted
+   OTRA. MISMATCH_RESULTS

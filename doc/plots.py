@@ -104,8 +104,8 @@ def row_value(values, row, corner, folder):
     return values[(row, corner)]
 
 
-def bench_log(folder, bench, corner):
-    return os.path.join(folder, "spec", bench, corner, "run.log")
+def bench_log(folder, bench, corner, name="run.log"):
+    return os.path.join(folder, "spec", bench, corner, name)
 
 
 def read_codes(folder, values, corner, trim_row):
@@ -123,7 +123,8 @@ def read_codes(folder, values, corner, trim_row):
 
 
 def read_model(folder, corner):
-    path = bench_log(folder, "model", corner)
+    # A command bench logs to command.log.
+    path = bench_log(folder, "model", corner, "command.log")
     figures = read_figures(path)
     return {
         "transistor_khz": [figure(figures, f"f0_code{code}_khz", path) for code in CODES],

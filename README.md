@@ -37,6 +37,9 @@ loads. The design changes from the published circuit, the drawn cell and the des
 far are in `doc/design_notes.rst`. The review findings and the runs that cover them are in
 `doc/design_review.rst`.
 
+The datasheet, `doc/datasheet.rst`, is the user guide: the pins, how you drive, wake and trim
+PALTRA, the supply-to-output transfer, every row with its figure, corner and run, and the plots.
+
 ## Results
 
 Every figure below comes from the `signoff run` of `make test` on commit 243d6f6: the filter's
@@ -132,6 +135,13 @@ trimmed code, the THD and the output swings:
 
 ```
 make sim
+```
+
+Run the benches behind the datasheet's plots (ac, startup, supply and model at tt, ss_cold and
+ff_hot, ac at the two crossing corners) and redraw the plots in `doc/` with `doc/plots.py`:
+
+```
+make datasheet
 ```
 
 Draw the OTRA into `build/gds/paltra_otra.gds`, and redraw its picture:
