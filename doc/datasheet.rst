@@ -562,4 +562,8 @@ fixture.
 
 Mismatch sweep on transistors
    ``make mismatch`` runs the ac bench at tt with 200 fixed-seed mismatch samples on the extracted
-   OTRA. MISMATCH_RESULTS
+   OTRA. Of its 200 samples none failed, every one rose with every code, and every
+   one trimmed within 3% of 250 kHz: the worst trimmed f0 error is 2.02% (sample 68, code 8) and the
+   worst step 4.42% (sample 153). The run is the command of ``make mismatch``, started on commit
+   08601a9 before the target was written; the circuits and the ac bench are unchanged since. The
+   model's draws give the same picture: 100% within 3% and a worst trimmed error of 2.06% at tt.

@@ -265,6 +265,10 @@ Noise
 The ``.noise`` figure is the noise bench's at tt (``make test``, commit 243d6f6); the noise bench runs
 at tt only.
 
+The transistors agree with the draws. The ac bench with 200 fixed-seed samples at tt (the command of
+``make mismatch``, started on commit 08601a9, circuits unchanged since) trimmed every sample within
+3%, with a worst trimmed error of 2.02% (sample 68) and a worst step of 4.42% (sample 153).
+
 Schematic against extracted
 ---------------------------
 

@@ -73,6 +73,11 @@ from the extracted OTRA with the other blocks as schematics.
 | f0 after trim, 30 samples | <= 3% | 1.77% |
 | f0 rises with code, 30 samples | monotonic | all 30 |
 | largest f0 step, 30 samples | <= 5% | 4.37% |
+
+`make mismatch` runs the same ac bench with 200 samples at tt (the same command, started on commit
+08601a9; the circuits and the ac bench are unchanged since): none failed, all 200 rise with every
+code and trim within 3%, the worst trimmed error is 2.02% (sample 68) and the worst step 4.42%
+(sample 153).
 | lowest / highest OTRA output, 10 samples | 0.45 to 1.35 V | 0.661 / 1.195 V |
 
 The bandwidth misses its 30% row by 0.10% at ff_highrc_hot. The project's own rows also run the ac bench
