@@ -33,6 +33,10 @@ while code < 16
   ac dec 2000 100k 700k
   let gain = vm(vbp)/vm(vin)
   let gainsource = vm(vbp)/vm(sig)
+  if $?responses
+    set cc = "$&code"
+    wrdata response_code{$cc}.txt gain
+  end
   let gmax = 0
   let gsource = 0
   let flow = 0

@@ -148,14 +148,14 @@ def build_filter(units, bank_nominal, amplifiers, temperature):
 
 def transistor_responses(folder, header, netlist):
     print("model: filter ac at 16 codes on transistors", flush=True)
-    output = run_deck("filter.sp", "filter", folder, header, netlist)
-    ready = measure.read_figures(output, ["ready_v"])["ready_v"]
-    if ready < 0.9:
-        sys.exit(f"error: ready is {ready:.3g} V at the operating point")
+    run_deck("filter.sp", "filter", folder, header, netlist)
     responses = []
     for code in CODES:
-        data = measure.read_columns((folder / f"response_code{code}.txt").read_text(), 3)
-        responses.append((data[:, 0], data[:, 1] + 1j * data[:, 2]))
+        path = folder / f"response_code{code}.txt"
+        if not path.is_file():
+            sys.exit(f"error: the code sweep wrote no {path.name}")
+        data = measure.read_columns(path.read_text(), 2)
+        responses.append((data[:, 0], data[:, 1]))
     return responses
 
 

@@ -557,8 +557,8 @@ The draws move each resistor string by the kit's Pelgrom coefficients (0.91% a u
 unit, 0.19 to 0.45% for the 1.41 um units) and each MIM unit likewise, and take the bank and the
 OTRAs from 30 fixed-seed mismatch samples of their own block benches. The model's noise estimate
 counts the resistors' thermal noise and each OTRA's input current noise. It stands beside the noise
-bench's ``.noise`` figure of 669 uVrms at tt, which also counts the bias block, the switches and the
-fixture.
+bench's ``.noise`` figure of 669 uVrms at tt (noise, make test on commit 243d6f6), which also counts
+the bias block, the switches and the fixture.
 
 Mismatch sweep on transistors
    ``make mismatch`` runs the ac bench at tt with 200 fixed-seed mismatch samples on the extracted

@@ -84,7 +84,9 @@ First round
      - serious (stretch row)
      - Impedance scaling of finding 3. The OTRA share is still far over its budget.
      - noise bench prints the resistors' and the OTRAs' shares: 669 uVrms in all, 63 uVrms from
-       resistors (noise, tt, commit e98d4b7). Unmet and listed in ``signoff/pending``.
+       resistors (noise, tt, commit e98d4b7). Unmet and listed in ``signoff/pending``. The model bench
+       estimates the same noise from each resistor and each OTRA's input current noise: 666 uVrms
+       at tt, with the OTRAs taking 99% (model, tt, commit 45ba697).
 
 Second round
 ------------

@@ -4,13 +4,15 @@ import argparse
 import csv
 import math
 import os
-import re
 import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import measure  # noqa: E402
 
 PALTRA_CORNERS = ["tt", "ss_cold", "ff_hot"]
 CROSSING_CORNERS = ["ss_lowrc_cold", "ff_highrc_hot"]
@@ -26,7 +28,6 @@ COLOURS = {
     8: "tab:green",
     15: "tab:red",
 }
-FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RESPONSES_HEADER = ["code", "freq_hz", "transistor_db", "model_db"]
 WAVE_HEADER = ["time", "idd", "v(vbp)", "v(vlp)", "v(xdut.ready)"]
@@ -56,30 +57,18 @@ def require_file(path):
         raise PlotError(f"{path} is missing")
 
 
-def read_figures(path):
+def read_figures(path, names):
     require_file(path)
     print(f"reading {path}")
-    figures = {}
     with open(path) as log:
-        for count, line in enumerate(log, 1):
-            line = line.rstrip("\n")
-            if line.startswith("error:"):
-                raise PlotError(f"{path}:{count}: the bench printed '{line}'")
-            match = FIGURE_LINE.match(line)
-            if not match:
-                continue
-            name, text = match.groups()
-            value = number(text.strip(), f"{path}:{count}")
-            if name in figures and figures[name] != value:
-                raise PlotError(f"{path}:{count}: {name} printed twice with different values")
-            figures[name] = value
-    return figures
-
-
-def figure(figures, name, path):
-    if name not in figures:
-        raise PlotError(f"{path}: no figure {name}")
-    return figures[name]
+        text = log.read()
+    for count, line in enumerate(text.splitlines(), 1):
+        if line.startswith("error:"):
+            raise PlotError(f"{path}:{count}: the bench printed '{line}'")
+    try:
+        return measure.read_figures(text, names)
+    except measure.MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def read_values(folder):
@@ -110,13 +99,14 @@ def bench_log(folder, bench, corner, name="run.log"):
 
 def read_codes(folder, values, corner, trim_row):
     path = bench_log(folder, "ac", corner)
-    figures = read_figures(path)
-    best = figure(figures, "best_code", path)
+    names = ["best_code"] + [f"{kind}_code{code}_khz" for kind in ("f0", "bw") for code in CODES]
+    figures = read_figures(path, names)
+    best = figures["best_code"]
     if best not in CODES:
         raise PlotError(f"{path}: best_code {best} is not a code")
     return {
-        "f0_khz": [figure(figures, f"f0_code{code}_khz", path) for code in CODES],
-        "bw_khz": [figure(figures, f"bw_code{code}_khz", path) for code in CODES],
+        "f0_khz": [figures[f"f0_code{code}_khz"] for code in CODES],
+        "bw_khz": [figures[f"bw_code{code}_khz"] for code in CODES],
         "best": int(best),
         "trim_pct": row_value(values, trim_row, corner, folder),
     }
@@ -125,10 +115,11 @@ def read_codes(folder, values, corner, trim_row):
 def read_model(folder, corner):
     # A command bench logs to command.log.
     path = bench_log(folder, "model", corner, "command.log")
-    figures = read_figures(path)
+    names = [f"{kind}_code{code}_khz" for kind in ("f0", "model_f0") for code in CODES]
+    figures = read_figures(path, names)
     return {
-        "transistor_khz": [figure(figures, f"f0_code{code}_khz", path) for code in CODES],
-        "model_khz": [figure(figures, f"model_f0_code{code}_khz", path) for code in CODES],
+        "transistor_khz": [figures[f"f0_code{code}_khz"] for code in CODES],
+        "model_khz": [figures[f"model_f0_code{code}_khz"] for code in CODES],
     }
 
 

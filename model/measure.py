@@ -16,14 +16,15 @@ class MeasureError(ValueError):
 
 
 def read_figures(text, names):
-    """Pick "name = number" lines for the names asked, each exactly once."""
+    """Pick "name = number" lines for the names asked; a name printed again must repeat its value."""
     found = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise MeasureError(f"{match.group(1)} is printed twice")
-            found[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
+            if found.get(match.group(1), value) != value:
+                raise MeasureError(f"{match.group(1)} is printed twice with different values")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError("missing figures: " + ", ".join(missing))

@@ -195,23 +195,23 @@ def ideal_centre(filter_, code):
 
 
 def noise_sources(filter_, code, frequency):
-    """Each noise current, its two nodes and its density in A^2/Hz."""
+    """Each noise current, the node that it enters and its density in A^2/Hz."""
     four_kt = 4 * BOLTZMANN * (filter_.temperature + CELSIUS)
     flat = np.ones(len(frequency))
     sources = [
-        ("rin", "n3", None, four_kt / filter_.rin.resistance * flat),
-        ("r2", "n3", None, four_kt / filter_.r2.resistance * flat),
-        ("bank", "n3", None, four_kt * filter_.bank_self[code][0] * flat),
-        ("ra", "p1", None, four_kt / filter_.ra.resistance * flat),
-        ("rx1", "p1", None, four_kt / filter_.rx1.resistance * flat),
-        ("rq", "n1", None, four_kt / filter_.rq.resistance * flat),
-        ("rb", "n1", None, four_kt / filter_.rb.resistance * flat),
-        ("rc", "p2", None, four_kt / filter_.rc.resistance * flat),
-        ("rx2", "n2", None, four_kt / filter_.rx2.resistance * flat),
+        ("rin", "n3", four_kt / filter_.rin.resistance * flat),
+        ("r2", "n3", four_kt / filter_.r2.resistance * flat),
+        ("bank", "n3", four_kt * filter_.bank_self[code][0] * flat),
+        ("ra", "p1", four_kt / filter_.ra.resistance * flat),
+        ("rx1", "p1", four_kt / filter_.rx1.resistance * flat),
+        ("rq", "n1", four_kt / filter_.rq.resistance * flat),
+        ("rb", "n1", four_kt / filter_.rb.resistance * flat),
+        ("rc", "p2", four_kt / filter_.rc.resistance * flat),
+        ("rx2", "n2", four_kt / filter_.rx2.resistance * flat),
     ]
     for name, amplifier, node in (("otra3", filter_.otra3, "n3"), ("otra1", filter_.otra1, "n1"),
                                   ("otra2", filter_.otra2, "n2")):
-        sources.append((name, node, None, amplifier.noise_density(frequency) ** 2))
+        sources.append((name, node, amplifier.noise_density(frequency) ** 2))
     return sources
 
 
@@ -220,7 +220,7 @@ def input_noise(filter_, code, frequency, centre_gain):
     net = network(filter_, code, frequency)
     shares = {}
     total = np.zeros(len(frequency))
-    for name, node, _, density in noise_sources(filter_, code, frequency):
+    for name, node, density in noise_sources(filter_, code, frequency):
         injections = np.zeros((len(frequency), len(NODES), 1), dtype=complex)
         injections[:, INDEX[node], 0] = 1
         transfer = np.linalg.solve(net.matrix, injections)[:, INDEX["vbp"], 0]

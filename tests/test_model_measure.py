@@ -87,6 +87,7 @@ def test_worst_error_in_both_orders():
 def test_read_figures_takes_each_name_once():
     text = "f0 = 250.5\nnoise = 1e-6\nother line\n"
     assert measure.read_figures(text, ["f0", "noise"]) == {"f0": 250.5, "noise": 1e-6}
+    assert measure.read_figures(text + "f0 = 250.5\n", ["f0"]) == {"f0": 250.5}
     with pytest.raises(measure.MeasureError):
         measure.read_figures(text + "f0 = 251\n", ["f0"])
     with pytest.raises(measure.MeasureError):

@@ -7,54 +7,52 @@ vawakeb pdbawake 0 {vdd}
 
 * band-pass integrator, OTRA 1
 xbp inpbp innbp outbp compbp vcm ibbp pdawake pdbawake vdd 0 paltra_otra
-isinkbp ibbp 0 2u
+isinkbp ibbp 0 2u $ 2 uA, as paltra_bias gives each OTRA
 vsensebpp netpbp inpbp 0
 vsensebpn netnbp innbp 0
-rabp netpbp vcm 127k noisy=0
-rx1bp netpbp vcm 124k noisy=0
-cx1bp netpbp vcm 7.7p
-c1bp outbp netnbp 10.1p
-rqbp outbp netnbp 556k noisy=0
-rbbp netnbp vcm 70.3k noisy=0
-caccbp netnbp 0 0.6p
-xccbpa compbp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xccbpb compbp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-rloadbp outbp vcm 70.3k noisy=0
-cloadbp outbp 0 2p
+rabp netpbp vcm 127k noisy=0 $ Ra to the summer output
+rx1bp netpbp vcm 124k noisy=0 $ Rx1
+cx1bp netpbp vcm 7.7p $ Cx1
+c1bp outbp netnbp 10.1p $ C1 MIM units
+rqbp outbp netnbp 556k noisy=0 $ Rq
+rbbp netnbp vcm 70.3k noisy=0 $ Rb from vlp
+caccbp netnbp 0 0.6p $ 3 accumulated PMOS units
+xccbpa compbp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 half, as in the filter
+xccbpb compbp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 half
+rloadbp outbp vcm 70.3k noisy=0 $ Rc into OTRA 2
+cloadbp outbp 0 2p $ fixture load and wires
 iinjbpp 0 netpbp dc 0 ac 0
 iinjbpn 0 netnbp dc 0 ac 0
 
 * low-pass integrator, OTRA 2
 xlp inplp innlp outlp complp vcm iblp pdawake pdbawake vdd 0 paltra_otra
-isinklp iblp 0 2u
+isinklp iblp 0 2u $ 2 uA, as paltra_bias gives each OTRA
 vsenselpp netplp inplp 0
 vsenselpn netnlp innlp 0
-rclp netplp vcm 70.3k noisy=0
-cx2lp netplp vcm 6p
-c2lp outlp netnlp 10.1p
+rclp netplp vcm 70.3k noisy=0 $ Rc from vbp
+cx2lp netplp vcm 6p $ Cx2
+c2lp outlp netnlp 10.1p $ C2 MIM units
 * DC feedback that holds the input offset current, as Rq does for OTRA 1
 rdclp outlp netnlp 556k noisy=0
-rx2lp netnlp vcm 70.3k noisy=0
-cacclp netnlp 0 2.2p
-xcclpa complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcclpb complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* Rb and the bank's on strings
-rloadlp outlp vcm 35k noisy=0
-cloadlp outlp 0 2.3p
+rx2lp netnlp vcm 70.3k noisy=0 $ Rx2
+cacclp netnlp 0 2.2p $ 11 accumulated PMOS units
+xcclpa complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc2 half, as in the filter
+xcclpb complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc2 half
+rloadlp outlp vcm 35k noisy=0 $ Rb and the on strings near code 8
+cloadlp outlp 0 2.3p $ fixture load, wires and bank wells
 iinjlpp 0 netplp dc 0 ac 0
 iinjlpn 0 netnlp dc 0 ac 0
 
 * summer, OTRA 3
 xsum inpsum innsum outsum compsum vcm ibsum pdawake pdbawake vdd 0 paltra_otra
-isinksum ibsum 0 2u
+isinksum ibsum 0 2u $ 2 uA, as paltra_bias gives each OTRA
 vsensesump netpsum inpsum 0
 vsensesumn netnsum innsum 0
-rtiesum netpsum vcm 1 noisy=0
-* Rin and the whole bank
-rinsum netnsum vcm 7.8k noisy=0
-r2sum outsum netnsum 50.1k noisy=0
-xccsum compsum outsum sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-rloadsum outsum vcm 127k noisy=0
-cloadsum outsum 0 0.2p
+rtiesum netpsum vcm 1 noisy=0 $ p pin at vcm, sensed
+rinsum netnsum vcm 7.8k noisy=0 $ Rin beside the bank's 8.4 kOhm
+r2sum outsum netnsum 50.1k noisy=0 $ R2
+xccsum compsum outsum sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ Cc3, as in the filter
+rloadsum outsum vcm 127k noisy=0 $ Ra into OTRA 1
+cloadsum outsum 0 0.2p $ Ca, wires and string bodies
 iinjsump 0 netpsum dc 0 ac 0
 iinjsumn 0 netnsum dc 0 ac 0

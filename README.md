@@ -110,7 +110,8 @@ three positions, then the filter's ac at 16 codes with the extracted OTRA.
 | worst trimmed f0 error over the draws | | 2.06% | 2.02% | 2.08% | model |
 | input noise, 150 to 400 kHz, estimate | | 666 uVrms | 699 uVrms | 628 uVrms | model |
 
-The noise estimate stands beside the noise bench's `.noise` figure of 669 uVrms at tt. How the model is
+The noise estimate stands beside the noise bench's `.noise` figure of 669 uVrms at tt (make test,
+commit 243d6f6). How the model is
 built and where each mismatch coefficient comes from is in the design notes.
 
 ## Pins
