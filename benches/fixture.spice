@@ -21,7 +21,8 @@ rcode2 codesrc2 code2 1k
 rcode3 codesrc3 code3 1k
 
 * outputs loaded by the next stage
-cloadbp vbp 0 2p
+cloadbp vbp vcm 10p
+rloadbp vbp vcm 100k
 cloadlp vlp 0 2p
 
 xdut vdd 0 vcm ibias pd code0 code1 code2 code3 vin vbp vlp paltra

@@ -266,6 +266,13 @@ def main():
         spread = np.std([offset[f"offset_{position}_mv"] for offset in offsets], ddof=1)
         print(f"otra_{position}_offset_sigma_mv = {spread:.4g}")
 
+    # p-path gain matching
+    spreads = {position: measure.spread_pct([sample[position]["alpha"] for sample in otra_samples])
+               for position in amplifiers}
+    for position, spread in spreads.items():
+        print(f"alpha_sigma_{position}_pct = {spread:.4g}")
+    print(f"alpha_sigma_pct = {max(spreads.values()):.4g}")
+
     # trim yield over the draws
     sigmas = unit_sigmas(units, kit_coefficients(header))
     for unit in UNITS:

@@ -7,6 +7,16 @@ import sys
 LINE = re.compile(r"^onoise_total(?:[._](?P<name>\S+))? = (?P<value>\S+)$")
 PART_SUFFIXES = ("_thermal", "_1overf", "_flicker")
 
+# device groups inside an OTRA, by name without its trailing digits
+GROUPS = {
+    "xnmirror": "mirror", "xnsink": "mirror", "xrmirror": "mirror", "xrsink": "mirror",
+    "xnsinkp": "sinks", "xnsinkn": "sinks", "xrsinkp": "sinks", "xrsinkn": "sinks",
+    "xpsourcep": "sources", "xpsourcen": "sources", "xrsourcep": "sources", "xrsourcen": "sources",
+    "xnout": "output", "xpout": "output",
+}
+NAMED = ("mirror", "sinks", "sources", "output")
+CLASSES = ("otra", *NAMED, "bias", "resistor", "other", "bench")
+
 
 def device_totals(lines):
     """Map each device to its integrated output noise in V rms."""
@@ -24,32 +34,74 @@ def device_totals(lines):
             raise ValueError(f"bad noise value: {line!r}")
         if name is None or name.endswith(PART_SUFFIXES):
             continue
-        if name.startswith("m.") and not name.split(".")[-1].startswith("msky130"):
-            continue
-        if name.startswith(("m.", "r.")):
+
+        # A MOSFET's own line ends in its model instance; the lines below it are its parts.
+        if name.startswith("m."):
+            if name.split(".")[-1].startswith("msky130"):
+                totals[name] = value
+        elif name.startswith("r."):
             totals[name] = value
+        elif "." not in name and name.startswith("r"):
+            totals[name] = value
+        else:
+            raise ValueError(f"unknown noise source: {name!r}")
     if not totals:
         raise ValueError("no device noise found")
     return totals
 
 
+def otra_device(name):
+    """The OTRA instance and the device inside it, or None outside every OTRA."""
+    path = name.split(".")
+    for k, part in enumerate(path[:-1]):
+        if part.startswith("xotra"):
+            return ".".join(path[1:k + 1]), path[k + 1]
+    return None
+
+
 def share(name):
-    """Class of a device: otra, resistor, other or bench."""
+    """Class of a device: an OTRA group, resistor, other or bench."""
     path = name.split(".")
     if len(path) < 2 or path[1] != "xdut":
         return "bench"
-    if any(part.startswith("xotra") for part in path):
-        return "otra"
+    inside = otra_device(name)
+    if inside is not None:
+        return GROUPS.get(inside[1].rstrip("0123456789"), "bias")
     if name.startswith("r."):
         return "resistor"
     return "other"
 
 
+def schematic_names(totals):
+    """Whether the OTRAs carry the schematic's device names.
+
+    An extracted OTRA has renumbered devices and none of the groups' names; that gives False. An OTRA
+    that holds some groups' names but not all of them fails, because the group rule no longer fits it.
+    """
+    found = {}
+    for name in totals:
+        inside = otra_device(name)
+        if inside is not None:
+            found.setdefault(inside[0], set()).add(share(name))
+    if not found:
+        raise ValueError("no OTRA device found")
+    if all(not (groups & set(NAMED)) for groups in found.values()):
+        return False
+    for otra, groups in sorted(found.items()):
+        absent = [group for group in NAMED if group not in groups]
+        if absent:
+            raise ValueError(f"{otra} has no device of the group {', '.join(absent)}")
+    return True
+
+
 def shares(totals):
-    """Root-sum-square output noise of each class."""
-    power = {"otra": 0.0, "resistor": 0.0, "other": 0.0, "bench": 0.0}
+    """Root-sum-square output noise of each class; otra is the sum of its groups."""
+    power = dict.fromkeys(CLASSES, 0.0)
     for name, value in totals.items():
-        power[share(name)] += value * value
+        group = share(name)
+        power[group] += value * value
+        if group in (*NAMED, "bias"):
+            power["otra"] += value * value
     return {key: math.sqrt(value) for key, value in power.items()}
 
 
@@ -70,8 +122,13 @@ def main():
         totals = device_totals(handle.readlines())
     with open(os.path.join(folder, "centre_gain.txt")) as handle:
         gain = centre_gain(handle.readlines())
+    named = schematic_names(totals)
     for key, value in shares(totals).items():
-        print(f"vn_{key}_uvrms = {1e6 * value / gain:.4g}")
+        if named or key not in (*NAMED, "bias"):
+            print(f"vn_{key}_uvrms = {1e6 * value / gain:.4g}")
+    if not named:
+        print("note: the OTRA devices carry no schematic names (an extracted netlist), "
+              "so the group shares are printed only by a run with --schematic")
 
 
 if __name__ == "__main__":

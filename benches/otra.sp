@@ -1,4 +1,4 @@
-PALTRA otra: transresistance, input resistance, stability and supply current
+PALTRA otra: transresistance, input resistance, stability, supply current and coupling, p-path lag
 .include circuit/paltra_otra.spice
 .include benches/otra_fixture.spice
 
@@ -12,6 +12,13 @@ let rm0int = missing
 let rm0sum = missing
 let rinintn = missing
 let rinintp = missing
+let couplingp = missing
+let couplingn = missing
+let couplingdiff = missing
+let alpha250 = missing
+let phase250 = missing
+let phase1m = missing
+let phase5m = missing
 
 * output offsets
 op
@@ -75,6 +82,48 @@ let const.rm0sum = rm0summeas
 alter iinjsumn acmag = 0
 if (rm0int = missing) or (rm0sum = missing) or (rinintn = missing) or (rinintp = missing)
   echo "error: transresistance or input resistance not measured"
+  let const.failed = 1
+end
+
+* supply coupling of the integrator inputs
+alter vsupplyint acmag = 1
+ac lin 1 250e3 250e3
+let const.couplingp = 100*mag(v(inpint))
+let const.couplingn = 100*mag(v(innint))
+let const.couplingdiff = 100*mag(v(inpint) - v(innint))
+alter vsupplyint acmag = 0
+
+* p-path gain, integrator position
+* out = Z (alpha ip - in) at the pins. One injection into each input network separates alpha from Z,
+* as model/measure.py otra_gains does.
+alter iinjintn acmag = 1
+ac dec 20 250e3 6e6
+let outfromn = v(outint)
+let ipfromn = i(vsenseintp)
+let infromn = i(vsenseintn)
+set injectionplot = $curplot
+alter iinjintn acmag = 0
+alter iinjintp acmag = 1
+ac dec 20 250e3 6e6
+let ratio = {$injectionplot}.outfromn/v(outint)
+let alpha = ({$injectionplot}.infromn - ratio*i(vsenseintn))/({$injectionplot}.ipfromn - ratio*i(vsenseintp))
+let alphamag = mag(alpha)
+let alphaphase = cph(alpha)
+alter iinjintp acmag = 0
+let alphameas = missing
+let phasemeas = missing
+let phase1meas = missing
+let phase5meas = missing
+meas ac alphameas find alphamag at=250e3
+meas ac phasemeas find alphaphase at=250e3
+meas ac phase1meas find alphaphase at=1e6
+meas ac phase5meas find alphaphase at=5e6
+let const.alpha250 = alphameas
+let const.phase250 = phasemeas
+let const.phase1m = phase1meas
+let const.phase5m = phase5meas
+if (couplingp = missing) or (couplingn = missing) or (alpha250 = missing) or (phase250 = missing) or (phase1m = missing) or (phase5m = missing)
+  echo "error: supply coupling or p-path gain not measured"
   let const.failed = 1
 end
 
@@ -192,6 +241,25 @@ if failed = 0
   let linerr_mv = linerr*1000
   echo "out_lin_err_mv = $&linerr_mv"
   echo "rin_6ua_max_ohm = $&rinmax"
+
+* supply coupling, worst input
+  let coupling = couplingp
+  if couplingn > coupling
+    let coupling = couplingn
+  end
+  echo "supply_coupling_pct = $&coupling"
+  echo "supply_coupling_p_pct = $&couplingp"
+  echo "supply_coupling_n_pct = $&couplingn"
+  echo "supply_coupling_diff_pct = $&couplingdiff"
+
+* p-path lag
+* The lag is taken at 250 kHz, where the phase of alpha (about 2 mrad for 1.5 ns) is well resolved.
+* The slope from 1 to 5 MHz is printed beside it and grows where poles beyond the first show.
+  let lag_ns = -1e9*phase250/(2*pi*250e3)
+  let lag_slope_ns = -1e9*(phase5m - phase1m)/(2*pi*4e6)
+  echo "ppath_lag_ns = $&lag_ns"
+  echo "ppath_lag_1to5mhz_ns = $&lag_slope_ns"
+  echo "ppath_alpha = $&alpha250"
 else
   echo "error: otra bench incomplete, figures withheld"
 end

@@ -24,9 +24,18 @@ raint netpint vcm 141k
 rbint netnint vcm 70.2k
 vprobeint outint fbint dc 0 ac 0
 iprobeint 0 outint dc 0 ac 0
-c1int fbint netnint 10p
+* C1 as eight MIM units of the filter, top plate on the input
+xc1inta netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1intb netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1intc netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1intd netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1inte netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1intf netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1intg netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1inth netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 rqint fbint netnint 564k
-ccint compint outint 2p
+xccinta compint outint sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xccintb compint outint sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 rloadint outint vcm 13k
 cloadint outint 0 2p
 iinjintp 0 injint dc 0 ac 0
@@ -44,7 +53,7 @@ rinsum netnsum vcm 94k
 vprobesum outsum fbsum dc 0 ac 0
 iprobesum 0 outsum dc 0 ac 0
 r2sum fbsum netnsum 50k
-ccsum compsum outsum 0.3p
+xccsum compsum outsum sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 rloadsum outsum vcm 13k
 cloadsum outsum 0 2p
 iinjsumn 0 injsum dc 0 ac 0
@@ -55,7 +64,7 @@ xsleep inpsleep innsleep outsleep compsleep vcmsleep ibsleep pdsleep pdbsleep vd
 vsensesleepp vcmsleep inpsleep 0
 rinsleep innsleep vcmsleep 94k
 r2sleep outsleep innsleep 50k
-ccsleep compsleep outsleep 0.3p
+xccsleep compsleep outsleep sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 rloadsleep outsleep vcmsleep 13k
 cloadsleep outsleep 0 2p
 

@@ -8,31 +8,55 @@ rsig sig vin 1k
 vpd pdsrc 0 pwl(0 {vdd} 10n 0)
 rpd pdsrc pd 1k
 
-* Use Gear integration. The trapezoidal method rings in the supply current from one step to the next.
+* reference step at 12 us
+* The step raises the reference by about 1% once the bias has settled. The shift that it leaves on each bias line
+* is that line's voltage for 1% of its current, in weak or strong inversion alike.
+istep refsupply ibias pwl(0 0 12u 0 12.1u 10n)
+
+* Use Gear integration. The trapezoidal method rings in the reference current from one step to the next.
 .option method=gear
 
 .control
 set lvl = "$&vddc"
 alter vcode3 dc = $lvl
 
-* The output source of each OTRA mirrors its bias line, so its current shows when the bias has settled. The
-* timer's own edge also draws supply current, which hides the settling in the total.
-save v(xdut.ready) @m.xdut.xotra1.xpout.msky130_fd_pr__pfet_01v8[id] @m.xdut.xotra2.xpout.msky130_fd_pr__pfet_01v8[id] @m.xdut.xotra3.xpout.msky130_fd_pr__pfet_01v8[id]
-tran 5n 12u 0 10n
+* enable, then watch the bias lines
+* Each OTRA's current sources copy vdd - v(ib) of its bias line, so the bias has settled once the lines ib1, ib2 and
+* ib3 stay within 1% of current from their final voltages. Reading these nets alone holds for any device names and
+* finger counts inside the OTRA, drawn or not. The supply current would not serve, because the release of the
+* switches and the timer's own edge draw supply current and hide the settling in the total.
+save v(xdut.ready) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) i(vrefsupply)
+tran 5n 18u 0 10n
 let release = -1
 meas tran release when v(xdut.ready)=vddc/2 rise=1
 
-* last time each OTRA bias sat 1% from final
+* reference current before and after the step
+let before = 0
+let after = 0
+meas tran before avg i(vrefsupply) from=10u to=12u
+meas tran after avg i(vrefsupply) from=16u to=18u
+let refstep = 0
+if before < 0
+  let refstep = (after - before)/before
+end
+
+* last time each bias line sat 1% from final
 let settle = 0
+let band = 1
 let measured = 0
-foreach position xotra1 xotra2 xotra3
-  let source = abs(@m.xdut.{$position}.xpout.msky130_fd_pr__pfet_01v8[id])
-  let final = -1
+foreach line ib1 ib2 ib3
+  let final = -10
+  let stepped = -10
+  meas tran final avg v(xdut.{$line}) from=10u to=12u
+  meas tran stepped avg v(xdut.{$line}) from=16u to=18u
   let last = -1
-  meas tran final avg source from=10u to=12u
-  if final > 0
-    let error = abs(source - final)/final
-    meas tran last when error=0.01 cross=last
+  if (final > -10) & (stepped > -10) & (refstep > 0.005)
+    let onepct = abs(stepped - final)*0.01/refstep
+    let error = abs(v(xdut.{$line}) - final)/onepct
+    meas tran last when error=1 cross=last from=0 to=12u
+    if onepct < band
+      let band = onepct
+    end
   end
   if last > 0
     let measured = measured + 1
@@ -46,8 +70,10 @@ if (release > 0) & (measured = 3)
   let settle_us = settle*1e6
   let margin_us = release_us - settle_us
   let spare_us = 2.6 - release_us
+  let band_mv = band*1e3
   echo "release_us = $&release_us"
   echo "bias_settle_us = $&settle_us"
+  echo "bias_band_mv = $&band_mv"
   echo "release_after_settle_us = $&margin_us"
   echo "release_before_2u6_us = $&spare_us"
 else

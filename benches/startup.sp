@@ -23,6 +23,8 @@ set lvl = "$&vddc"
 let run = 0
 let failed = 0
 let kickat = -1
+let peak = -1
+let peakat = -1
 
 while run < 2
   if run = 1
@@ -86,6 +88,31 @@ while run < 2
     set wr_singlescale
     set wr_vecnames
     wrdata startup_wave.txt idd v(vbp) v(vlp) v(xdut.ready)
+
+* peak supply current after enable
+* The peak comes from the current averaged over each 20 ns window (the trapezoidal integral of five
+* points 5 ns apart), so a spike of one time step cannot set it.
+    set tranplot = $curplot
+    linearize idd
+    set evenplot = $curplot
+    let points = length(idd)
+    let last = points - 1
+    let windowed = (0.5*idd[0,last-4] + idd[1,last-3] + idd[2,last-2] + idd[3,last-1] + 0.5*idd[4,last])/4
+    let windowcentre = time[2,last-2]
+    let const.peak = vecmax(windowed)
+    let const.peakat = vecmax((windowed ge const.peak)*windowcentre)
+    setplot $tranplot
+    destroy $evenplot
+    if (peak > 0) & (ifinal > 0) & (peakat > 0)
+      let peakratio = peak/ifinal
+      let peak_ua = peak*1e6
+      let peak_us = peakat*1e6
+      echo "idd_peak_ratio = $&peakratio"
+      echo "idd_peak_ua = $&peak_ua"
+      echo "idd_peak_us = $&peak_us"
+    else
+      echo "error: peak supply current not measured, no figures printed"
+    end
   end
 
 * kicked start-up: band-pass step and low-pass ring

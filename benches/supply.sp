@@ -1,4 +1,4 @@
-PALTRA supply: transfer from vdd to vbp at the trimmed code's f0
+PALTRA supply: transfer from vdd to vbp at the trimmed code's f0 and from 10 kHz to 10 MHz
 .include circuit/paltra.spice
 .include benches/fixture.spice
 
@@ -42,6 +42,13 @@ if failed = 0
     echo "supply_vbp_db = $&supplydb"
     echo "supply_code = $&codeused"
     echo "supply_f0_khz = $&f0khz"
+
+* sweep for the datasheet plot
+    ac dec 20 10e3 10e6
+    let vbp_vdd_db = db(v(vbp))
+    set wr_singlescale
+    set wr_vecnames
+    wrdata supply_sweep.txt vbp_vdd_db
   else
     echo "error: supply transfer not measured, no figures printed"
   end

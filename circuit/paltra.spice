@@ -9,7 +9,10 @@ xbias ibias pd pdb ready readyb ib1 ib2 ib3 vdd vss paltra_bias $ 2 uA to each O
 * f0 and BW at the process corners; at 2.85 um they alone would fill the resistor area.
 
 * summer, OTRA 3
-xotra3 vcm n3 vsum comp3 vcm ib3 pd pdb vdd vss paltra_otra $ one cell in all three positions
+xotra3 p3 n3 vsum comp3 vcm ib3 pd pdb vdd vss paltra_otra $ one cell in all three positions
+* Rp3 gives the p input the summing node's resistance to vcm, so the conveyor's bias noise and supply
+* coupling reach both inputs alike and cancel.
+xrp3 p3 vcm vss sky130_fd_pr__res_high_po w=0.69 l=13.2 $ Rp3 6.8k, Rin, R2 and the bank in parallel
 xrin1 vin rin1 vss sky130_fd_pr__res_high_po w=0.69 l=12.15 $ Rin 16 units, 100.1k, gain (Rq/Ra)(R2/Rin)
 xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=12.15 $ unit
 xrin3 rin2 rin3 vss sky130_fd_pr__res_high_po w=0.69 l=12.15 $ unit
@@ -222,6 +225,7 @@ rw_fb2 vlp fb2 10
 rw_fb3 vsum fb3 10
 cw_vin vin vss 20f
 cw_n3 n3 vss 50f
+cw_p3 p3 vss 20f
 cw_vsum vsum vss 30f
 cw_p1 p1 vss 20f
 cw_n1 n1 vss 30f

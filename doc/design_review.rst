@@ -1,11 +1,12 @@
 PALTRA design review
 ====================
 
-The plan was reviewed twice before design work by working concrete failing cases through it: once
-before the first cut, and once more after the first cut had been run at the crossings of the
-specification's ranges. These tables keep each finding with its failing case, its severity, the fix,
-and the test or run that now covers it. Figures name the run that made them (bench, corner, commit),
-and every row of the sign-off configurations is also run by ``signoff run`` in CI.
+The plan was reviewed three times by working concrete failing cases through it. The first review came
+before the first cut, the second after the first cut had been run at the crossings of the
+specification's ranges, and the third before revision 2 of the OTRA. These tables keep each finding
+with its failing case, its severity, the fix, and the test or run that now covers it. Figures name
+the run that made them (bench, corner, commit), and every row of the sign-off configurations is also
+run by ``signoff run`` in CI.
 
 First round
 -----------
@@ -145,8 +146,11 @@ Second round
        term, and the kick is timed from the measured release.
      - ``make release`` runs the release bench over 81 combinations of process, MIM, supply and
        temperature: the release comes at least 0.18 us after every OTRA bias settles and at least
-       0.20 us before 2.6 us (release, commit a57b36e). startup prints the kick figures at every
-       corner.
+       0.20 us before 2.6 us (release, commit a57b36e). Since the OTRA revision the bench reads the
+       voltage of the bias lines ib1, ib2 and ib3 on the drawn OTRA, not a device inside it, and counts
+       a line as settled within the voltage that a 1% step of the reference moves it by: at least
+       FIGURE after the settling and FIGURE before 2.6 us (release, commit FIGURE). startup prints the
+       kick figures at every corner.
    * - 15
      - The OTRA's locked row must see its worst summer load.
      - minor
@@ -227,3 +231,62 @@ Repairs from the second review
        to peak around the release at ss_lowrc_cold).
      - Every bench that measures a supply current runs with Gear integration.
      - startup, sleep, release and otra.
+
+Third round
+-----------
+
+The third review read the plan's revision 2 of the OTRA and its sixth-order leapfrog. This table holds
+its three findings on the OTRA. Findings 18 and 20, on the leapfrog's wake and carrier bench and on the
+CI time, are not in it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - Supply rejection had no route to its limit. When the conveyor's input level follows the supply by
+       a fraction k, the deliberate capacitor imbalance of the integrators (6.4 pF on OTRA 2, 3.0 pF on
+       OTRA 1) turns it into a loop current, and vbp/vdd comes to about 8k at 250 kHz. Reaching -30 dB
+       needs k of at most 0.4%, and no bench measured k (by hand calculation in the review). The plan
+       also held that the cancellation capacitors could go below about 1 kOhm of input resistance, but
+       1 kOhm still leaves about 9 ns of lead.
+     - blocking
+     - k is budgeted at 0.3% or less at 250 kHz at every corner and printed by the otra bench. The
+       supply-to-output transfer at the trimmed code's f0 is a project row of at most -30 dB at every
+       corner of every configuration. The cancellation capacitors stay unless the input resistance
+       falls to about 15 Ohm.
+     - Project row otra_supply_coupling (at most 0.3%) on the otra bench's supply_coupling_pct at every
+       corner of ``signoff/paltra.toml``: FIGURE at tt, FIGURE at ss_cold and FIGURE at ff_hot (otra,
+       commit FIGURE). Project rows supply_rejection in ``signoff/paltra.toml`` and
+       crossing_supply_rejection in ``signoff/crossings.toml`` (at most -30 dB) on the supply bench at
+       all five corners: FIGURE at tt, FIGURE at ss_cold, FIGURE at ff_hot, FIGURE at ss_lowrc_cold and
+       FIGURE at ff_highrc_hot (supply, commit FIGURE). ``make supply-plot`` draws the transfer from
+       10 kHz to 10 MHz at tt, ss_cold and ff_hot into ``doc/paltra_supply.png``.
+   * - 17
+     - A longer current-differencing mirror adds lag to the p-path gain alpha, which carries OTRA 2's
+       loop input and OTRA 1's A path. Lengthening it to cure its flicker noise raises the lag from
+       about 1.2 ns to between 4 and 15 ns, and each ns takes 3.9% of bandwidth at the cold low-RC
+       corner at code 15 (by hand calculation in the review). The input-resistance lead that would
+       cancel it drifts differently over temperature.
+     - blocking
+     - The mirror's flicker noise is cured at a fixed lag, by a short mirror at 0.2 V or more of
+       overdrive or by less mirror current. A class-AB input may not raise the input resistance.
+     - Project row otra_ppath_lag (at most 1.5 ns) on the otra bench's ppath_lag_ns at every corner of
+       ``signoff/paltra.toml``: FIGURE at tt, FIGURE at ss_cold and FIGURE at ff_hot, a spread of FIGURE
+       over the corners (otra, commit FIGURE). The ac bench's bandwidth rows at all five corners.
+   * - 19
+     - In the leapfrog each resonator holds one non-inverting integrator, so its f0 follows its own
+       OTRA's alpha, and one shared code cannot trim three alphas apart. The present mirror gives a
+       sigma of about 2.3% on alpha, and about 6% of parts would then ripple by more than 1 dB (by
+       hand calculation in the review). Resistor and capacitor matching add only about 0.2%.
+     - serious
+     - Sigma of alpha at most 1.5% per OTRA, from the model bench's OTRA mismatch samples. A higher
+       mirror overdrive serves this finding and finding 17 together. The leapfrog's ripple and
+       bandwidth rows will run with mismatch samples.
+     - Project row otra_alpha_match (at most 1.5%) on the model bench's alpha_sigma_pct at tt in
+       ``signoff/paltra.toml``: FIGURE (model, tt, commit FIGURE). The leapfrog is not built yet.

@@ -147,6 +147,17 @@ def worst_error_pct(model, reference):
     return max(100 * abs(m - r) / r for m, r in zip(model, reference))
 
 
+def spread_pct(values):
+    """Sample standard deviation in percent of the mean."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a spread needs at least two finite values")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError("a spread in percent needs a positive mean")
+    return 100 * values.std(ddof=1) / mean
+
+
 def read_columns(text, columns):
     """Rows of a wrdata file, each with the number of columns asked."""
     rows = []

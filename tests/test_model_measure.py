@@ -152,3 +152,24 @@ def test_read_columns_checks_its_rows():
         measure.read_columns(" 1 2 3\n 4 5\n", 3)
     with pytest.raises(measure.MeasureError):
         measure.read_columns("", 2)
+
+
+# p-path gain matching
+def test_alpha_spread_of_known_samples():
+    with open(os.path.join(CASES, "alpha_samples.log")) as handle:
+        samples = handle.read().split("\n\n")
+    assert len(samples) == 3
+    alphas = [measure.otra_gains(measure.read_probes(text), "bp", 250e3)[0] for text in samples]
+    assert [abs(alpha) for alpha in alphas] == pytest.approx([0.98, 1.0, 1.02], rel=1e-9)
+    lags = [-np.angle(alpha) / (2 * math.pi * 250e3) for alpha in alphas]
+    assert lags == pytest.approx([1.2e-9] * 3, rel=1e-6)
+    assert measure.spread_pct([abs(alpha) for alpha in alphas]) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_spread_needs_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([1.0, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([-1.0, -1.1])

@@ -12,15 +12,32 @@ vsensebpp netpbp inpbp 0
 vsensebpn netnbp innbp 0
 rabp netpbp vcm 127k noisy=0 $ Ra to the summer output
 rx1bp netpbp vcm 124k noisy=0 $ Rx1
-cx1bp netpbp vcm 7.7p $ Cx1
-c1bp outbp netnbp 10.1p $ C1 MIM units
+xcx1bpa netpbp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Cx1 units, as in the filter
+xcx1bpb netpbp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcx1bpc netpbp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcx1bpd netpbp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcx1bpe netpbp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcx1bpf netpbp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcx1bpg netpbp vcm sky130_fd_pr__cap_mim_m3_1 w=7.81 l=7.81
+xc1bpa netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ C1 units, as in the filter
+xc1bpb netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1bpc netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1bpd netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1bpe netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1bpf netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1bpg netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1bph netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 rqbp outbp netnbp 556k noisy=0 $ Rq
 rbbp netnbp vcm 70.3k noisy=0 $ Rb from vlp
-caccbp netnbp 0 0.6p $ 3 accumulated PMOS units
+xcmosbpa 0 netnbp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 accumulated PMOS units, as in the filter
+xcmosbpb 0 netnbp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmosbpc 0 netnbp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xccbpa compbp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 half, as in the filter
 xccbpb compbp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 half
 rloadbp outbp vcm 70.3k noisy=0 $ Rc into OTRA 2
-cloadbp outbp 0 2p $ fixture load and wires
+cloadbp outbp vcm 10p $ next stage, as the fixture
+rnextbp outbp vcm 100k noisy=0 $ next stage
+cwirebp outbp 0 0.04p $ wires
 iinjbpp 0 netpbp dc 0 ac 0
 iinjbpn 0 netnbp dc 0 ac 0
 
@@ -30,12 +47,33 @@ isinklp iblp 0 2u $ 2 uA, as paltra_bias gives each OTRA
 vsenselpp netplp inplp 0
 vsenselpn netnlp innlp 0
 rclp netplp vcm 70.3k noisy=0 $ Rc from vbp
-cx2lp netplp vcm 6p $ Cx2
-c2lp outlp netnlp 10.1p $ C2 MIM units
+xcx2lpa netplp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Cx2 units, as in the filter
+xcx2lpb netplp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcx2lpc netplp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcx2lpd netplp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcx2lpe netplp vcm sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+xc2lpa netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ C2 units, as in the filter
+xc2lpb netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2lpc netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2lpd netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2lpe netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2lpf netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2lpg netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2lph netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * DC feedback that holds the input offset current, as Rq does for OTRA 1
 rdclp outlp netnlp 556k noisy=0
 rx2lp netnlp vcm 70.3k noisy=0 $ Rx2
-cacclp netnlp 0 2.2p $ 11 accumulated PMOS units
+xcmoslpa 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 11 accumulated PMOS units, as in the filter
+xcmoslpb 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslpc 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslpd 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslpe 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslpf 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslpg 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslph 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslpi 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslpj 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmoslpk 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcclpa complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc2 half, as in the filter
 xcclpb complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc2 half
 rloadlp outlp vcm 35k noisy=0 $ Rb and the on strings near code 8
