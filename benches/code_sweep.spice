@@ -7,6 +7,8 @@ let peak = vector(16)
 let drive = vector(16)
 let failed = 0
 let code = 0
+let optries = 0
+let opgood = 0
 
 * check the bias released at the operating point
 op
@@ -30,6 +32,36 @@ while code < 16
   alter vcode1 dc = $b1*$lvl
   alter vcode2 dc = $b2*$lvl
   alter vcode3 dc = $b3*$lvl
+
+* find the operating point first
+* At ff_hot the Newton solve fails at a few codes and ngspice then goes on with a warning and a state far from
+* the circuit's, with vcm half discharged. A 10 GOhm shunt on every node, then 1 GOhm, steers it to the
+* solution; a shunt carries under 2 nA. The outputs are checked at each try.
+  let const.optries = 0
+  let const.opgood = 0
+  while (const.opgood = 0) & (const.optries < 3)
+    if const.optries = 1
+      option rshunt = 1e10
+    end
+    if const.optries = 2
+      option rshunt = 1e9
+    end
+    op
+    let vcmerror = abs(v(vcm) - vddc/2)
+    let outerror = abs(v(vbp) - v(vcm)) + abs(v(vlp) - v(vcm))
+    if (vcmerror < 0.05*vddc) & (outerror < 0.1)
+      let const.opgood = 1
+    else
+      let vcmnow = v(vcm)
+      echo "note: operating point at code $&code missed (vcm at $&vcmnow V), trying again"
+    end
+    destroy
+    let const.optries = const.optries + 1
+  end
+  if const.opgood = 0
+    echo "error: no operating point at code $&code"
+    let const.failed = 1
+  end
   ac dec 2000 100k 700k
   let gain = vm(vbp)/vm(vin)
   let gainsource = vm(vbp)/vm(sig)

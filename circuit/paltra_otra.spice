@@ -94,7 +94,7 @@ xpfoldn4 comp pcas drainn vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 * mirror cascode bias
 xpncas ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source unit, 1 uA
 xnncas ncas ncas nstack vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the mirror cascodes
-xnncasbot nstack ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, about 0.45 V at 1 uA: degeneration plus drain room
+xnncasbot nstack ncas vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=16 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ triode, its width splits the room between the sink cascode at ff_hot and the mirror at ss_cold
 
 * current differencing mirror
 * Degeneration sets the mirror ratio by resistor matching and takes the devices' flicker out of the p path.
@@ -102,12 +102,12 @@ xnmirrorc1 mirror ncas mirrorlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 a
 xnmirrorc2 mirror ncas mirrorlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger
 xnmirror1 mirrorlow mirror mirrorsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 fingers of 2, 7 uA, short so the p path lags about 1 ns
 xnmirror2 mirrorlow mirror mirrorsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger
-xrmirror mirrorsource vss vss sky130_fd_pr__res_high_po w=0.69 l=57 $ 28 kOhm, 0.2 V at 7 uA
+xrmirror mirrorsource vss vss sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kOhm, 0.14 V at 7 uA, short enough for the drawn mirror node's lag
 xnsinkc1 comp ncas sinklow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode raises the comp impedance
 xnsinkc2 comp ncas sinklow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger
 xnsink1 sinklow mirror sinksource vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xnmirror
 xnsink2 sinklow mirror sinksource vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finger
-xrsink sinksource vss vss sky130_fd_pr__res_high_po w=0.69 l=57 $ matches xrmirror
+xrsink sinksource vss vss sky130_fd_pr__res_high_po w=0.69 l=40 $ matches xrmirror
 
 * output stage
 xnout1 out comp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 fingers of 6, gm near 1 mS for the output pole, sinks 85 uA at 0.45 V

@@ -108,39 +108,103 @@ Release timer
    temperature. The discharge switches stay closed until ``ready`` so that the coupled resonator starts
    from rest.
 
+Revision 2 of the OTRA
+----------------------
+
+The second revision keeps the Salama-Soliman structure, a current-conveyor input followed by a
+common-source gain stage, and the folded input of revision 1. It changes the devices whose noise or
+supply sensitivity reaches the virtual grounds, and the start-up boost. Unless named otherwise the
+figures are the otra, noise and startup benches on the schematic OTRA at commit efc6566.
+
+Degenerated short mirror
+   Revision 1 had an undegenerated mirror of four 3.5/1 um fingers at 0.15 V of overdrive, whose
+   flicker noise was 56% of the noise power. Revision 2 uses two 2/0.5 um fingers on each side over a
+   20 kOhm res_high_po (0.14 V at 7 uA), so the resistors set the mirror ratio and the devices' flicker
+   is divided by the degeneration. The devices stay short and the resistors stay small because every
+   p-input signal passes through the mirror pole, and the drawn mirror node carries 21.4 fF of wiring
+   (see the design failures). The p path's lag on the drawn cell is given under Performance in the
+   README.
+
+Low-voltage cascodes
+   The cascode bias ``ncas`` sits on a diode over a triode device of 0.42/16 um, about 0.45 V above vss
+   at 1 uA, which leaves room for the degeneration and for the mirror devices' drains. The bottom
+   devices are 2 um wide so that their saturation voltage stays below what is left at ff_hot.
+
+Long sinks
+   The input sinks went from 6/3 um to 0.5/16 um, about 0.48 V of overdrive at 1 uA a unit. Their gm
+   and their noise current fall with it. They were 17% of the noise power in revision 1 and now give
+   111.6 uVrms.
+
+Fold cascode referenced to vcm
+   In revision 1 a triode device from vdd set ``pstack``, so the input devices' drains followed vdd and
+   their drain-induced barrier lowering moved the inputs with the supply. ``pstack`` now sits one
+   input-device gate-source voltage above ``vcm`` (two source units into a diode-connected input unit
+   whose source is ``vcm``), so the fold devices hold ``drainp`` and ``drainn`` at a fixed height above
+   the inputs. The conveyor's input level then moves 0.076372%, 0.19756% and 0.0808323% of vdd at
+   250 kHz at tt, ss_cold and ff_hot.
+
+Balanced summer
+   OTRA 3's p input sees Rp3 (6.8 kOhm res_high_po, the summing node's resistance to ``vcm``), so its
+   bias noise and supply coupling are common mode.
+
+Replica-latched start-up boost
+   Revision 1 ended the boost when the sink bias woke. The sink bias follows the ib line through a
+   second mirror, so the boost pulled the 12 pF ib line below its final level and the weak-inversion
+   output source drew many times its awake current. The boost is now ended by the line itself. Four
+   source units (``xtrip``) on ``ib`` pull ``trip`` up against a weak pull-down, and once they win, the
+   inverter takes ``det`` low, which ends the boost and turns the pull-down off. The latch draws no
+   current awake, and ``xstrip`` rearms it in power-down. The peak supply current after enable is
+   1.09704, 1.08953 and 1.14486 times the awake current at tt, ss_cold and ff_hot (startup, schematic
+   OTRA).
+
+Current
+   The sources were cut from 14.5 to 14 uA and the fold from 7.5 to 7 uA, so that the added cascode
+   bias fits. One OTRA draws 79.0892, 78.0501 and 79.3223 uA at tt, ss_cold and ff_hot.
+
+Noise
+   The input noise at tt is 349.249 uVrms against the project's 200 uVrms (noise, tt, schematic OTRA),
+   from 669 uVrms in revision 1. By device group the sources give 230.2 uVrms, the mirror 206.6, the
+   sinks 111.6, the bias devices 93.96 and the resistors 69.3. Three recorded attempts
+   (``signoff/records/noise_budget_*.txt``) show why 200 uVrms is out of reach in this structure. A
+   weak-inversion class-A source carries shot noise in proportion to its current, and the 14 uA of each
+   side is set by the 6 uA of signal room. Degenerating it across 0.3 V removes its noise (280 uVrms)
+   but leaves it no room at ss_cold, because ``drainp`` must sit an input-device gate voltage above
+   ``vcm``. Degenerating the mirror across 0.3 V gives 311.963 uVrms but its stack runs out of room and
+   the p path lags past 1.5 ns. With the sources silent, attempt 3 still gives 280 uVrms from the
+   mirror, the sinks and the bias devices. A class-AB conveyor is the next step. The row stays listed in
+   ``signoff/pending`` with its best figure.
+
 Drawn OTRA
 ----------
 
 ``layout/paltra_otra.py`` draws the OTRA with klayout.db into ``build/gds/paltra_otra.gds`` (``make
-layout``). The cell is 95.8 by 97.5 um (9336 um2, the lvs figure of ``signoff run signoff/otra.toml``,
-commit 431bd2b) and has six rows. From the bottom they hold the input wells, the mirror pair, the sinks,
-the fold pair, the input sources and the output source, each row with its own channel of met2 tracks
-and a tap strip.
+layout``). Revision 2 is 77.67 by 62.95 um (4890 um2, printed by ``make layout``, commit LAYOUTCOMMIT), so three cells take 0.0147 mm2 against the 0.015 mm2 budget. Revision 1
+was 9336 um2, a third of it routing channels and a met3 spine beside the rows. In revision 2 the met2
+tracks of each band run over its own devices and the met3 columns sit over the cell at the matching
+axis. From the bottom the cell holds the input wells, the two mirror resistors, the NMOS band with a
+block of long devices, the PMOS band, the input sources and the output source.
 
 Every matched group is centred on one vertical axis:
 
-- The 7 + 7 input followers sit in nine isolated p-wells in the order N PP NN PP ref NN PP NN P, so
-  both centroids fall on the reference device ``xnref``. The wells share one deep n-well, split by
-  n-well strips, with an n-well ring at vdd around it, and each well has a p-tap to its own source
-  net (``inp``, ``inn``, ``vcm``). The end wells hold the dummies.
-- The sinks are mirrored about their bias diode, and the mirror pair is in ABBA order inside its
-  cascodes.
-- The fold pair and the input sources are mirrored about the axis, and the reference pair
-  (``xpref``, ``xpnbias``) sits on the axis between the two halves of the output source.
+- The 7 + 7 input followers sit in nine isolated p-wells in the order N PP NN PP ref NN PP NN P. Every
+  unit, ``xnref`` and ``xnpstack`` among them, is one finger with its source on the left, so no unit
+  is flipped. The reference well shifts the centroids, so the end wells sit 3.70 um further out and
+  both centroids land 0.085 um off the axis, at the same point. The wells share one deep n-well, split
+  by n-well strips, with an n-well ring at vdd, and each well has a p-tap to its own source net.
+- ``inp`` and ``inn`` run on mirrored met2 tracks in the order pd, pstack, vss, inp, vss, inn, vss,
+  so a vss shield lies between the two inputs and between ``inp`` and ``pd``.
+- Every device of 16 um length (the 14 sinks, their bias diode ``xnnbias``, the start-up pull-down
+  and ``xnncasbot``) is a column of diffusion under one shared horizontal gate. The sinks are in the
+  order pnpnpnn D pnpnppn about their diode, so both centroids fall on it.
+- The mirror pair and its cascodes are in ABBA order, the fold pair in A BB A, and the degeneration
+  resistors ``xrmirror`` and ``xrsink`` are two alike straight strips side by side.
+- The bias diode ``xpbias`` sits on the axis between the mirrored halves of the input sources, and the
+  reference pair between the two halves of the output source.
 - Each group has dummies tied to its rail at its ends.
 
-The schematic describes the devices as they are drawn, finger by finger (24 output fingers of
-15.2 um, 12 source fingers of 10.2 um on each input, 10 output sinks of 6 um, 4 fingers in each
-fold and mirror device), so a schematic run and an extracted run select the same model bins.
-
-The extraction carries the isolated wells' capacitance to the deep n-well, which sits at vdd. Magic
-adds 0.12 fF/um2 of well area to each net's capacitance to vdd: 21.0 fF on ``inp`` and on ``inn``
-and 8.2 fF on ``vcm``, with no voltage dependence and no sidewall term. These are the virtual
-grounds, so no estimated load stands in for them at the top level.
-
-Three drawn OTRAs take 0.028 mm2, against the 0.015 mm2 that the area budget gives all active
-devices. About a third of the cell is routing channels and the met3 spine. The overrun is listed in
-``signoff/pending``.
+The schematic describes the devices as they are drawn, finger by finger, so a schematic run and an
+extracted run select the same model bins. The extraction carries the isolated wells' capacitance to
+the deep n-well at vdd, so no estimated load stands in for it at the top level.
 
 OTRA share
 ----------
@@ -461,3 +525,39 @@ Mismatch seed in the deck
    An ``.option seed`` line after the corner's header left every mismatch sample of the OTRA deck
    equal, because the header's own seed wins. The command now writes a copy of the header with the
    mismatch switch on and each sample's seed.
+
+Mirror collapse on a short cascode bias
+   The first triode device under the mirror cascode bias was too short, so ``nstack`` sat too low,
+   the mirror devices ran with almost no drain voltage and the p path lost its gain. A 0.42/16 um
+   device puts ``nstack`` about 0.45 V above vss. A length of 23 um was tried first and has no bin in
+   the kit's combined models for a 0.42 um NMOS.
+
+Bad model bin at l = 20 um
+   An NMOS of 0.42/20 um in the new start-up pull-down made every operating point at ss_cold fail
+   with NaN node voltages (startup, ss_cold, schematic). The ss parameters of that bin give a negative
+   channel-length-modulation coefficient, which the sign-off's start-up file lets through. Three
+   0.42/16 um devices in series take its place, and revision 2 uses no NMOS of that bin.
+
+Floating node in power-down
+   With the new cascode bias, the sleeping OTRA in the otra bench had ``nstack`` held by nothing, and
+   the operating point at ss_cold was singular. The clamp ``xsnstack`` now holds it at vss in
+   power-down.
+
+Sink cascode in triode at ff_hot
+   At ff_hot ``comp`` settles at the output NMOS gate voltage, about 0.58 V, and the sink cascode was
+   left with less drain voltage than it needed, so the transresistance fell below the row.
+   Wider bottom devices with a lower saturation voltage and a lower ``ncas`` give 221.933 MOhm at
+   ff_hot.
+
+Start-up peak from the boost
+   The revision-1 boost, ended by the sink bias, still drew more than twice the awake current with
+   the revision-2 conveyor at tt, because the sink bias lags the ib line. The replica latch described
+   above ends the boost on the ib line itself.
+
+P-path lag on the drawn cell
+   With 28 kOhm under the mirror the schematic's p path lagged 1.01179, 1.15234 and 0.909266 ns at tt,
+   ss_cold and ff_hot (otra, schematic OTRA, commit efc6566), but the first drawn cell lagged past
+   1.5 ns at all three corners. The extraction puts 21.4 fF of wiring on the mirror node, which joins the fold drains
+   in the PMOS band to the mirror gates in the NMOS band. The lag scales with the degeneration, so the
+   resistors were cut to 20 kOhm. The headroom that this frees went to the sink cascode at ff_hot,
+   through a wider ``xnncasbot``.

@@ -5,12 +5,13 @@ import klayout.db as db
 
 OUTPUT = "build/gds/paltra_otra.gds"
 PORTS = ["inp", "inn", "out", "comp", "vcm", "ib", "pd", "pdb", "vdd", "vss"]
+AREA_BUDGET = 5000.0
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
-    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5),
+    "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5),
 }
 
 # Drawing rules in um
@@ -20,14 +21,26 @@ STRAP = 0.26           # vertical met1 strap width
 PAD_OFFSET = 0.55      # gate contact centre left of the diffusion
 FOOT_LEFT = 0.72       # strip footprint left of the diffusion
 STRIP_GAP = 0.5
+PIECE_GAP = 0.3        # between pieces of one strip
+BAR_ROOM = 0.75        # holds the gate bar
+TRACK_START = 0.25     # first track over the diffusion
 TRACK_PITCH = 0.44
 TRACK_WIDTH = 0.26
 COLUMN_PITCH = 0.64
 COLUMN_WIDTH = 0.34
 TAP_HEIGHT = 0.5
+SEGMENT_EDGE = 0.6     # segment edge to first strip
 DNWELL_INSIDE = 1.03   # ring and p-well clearance inside the deep n-well edge
 DNWELL_OUTSIDE = 0.4
-WELL_STRIP = 1.0       # n-well strip between isolated p-wells
+WELL_STRIP = 0.9       # n-well strip between isolated p-wells
+WELL_LEFT = 0.3        # p-well edge to first strip
+WELL_RIGHT = 0.85      # holds the body strap
+COLUMN_PITCH_LONG = 0.8
+GROUP_GAP = 1.0        # between long-gate groups
+RESISTOR_BODY = 40.0   # POLYRES length, extracted as l
+RESISTOR_WIDTH = 0.69
+RESISTOR_HEAD = 2.1    # holds the contact slot
+RESISTOR_PITCH = 1.2
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -54,45 +67,77 @@ def column_of_cuts(pitch, size, low, high):
     return [snap(start + i * pitch + size / 2) for i in range(count)]
 
 
+def contact(xc, yc, metal=True):
+    square("licon", xc, yc, CUT)
+    rect("li", xc - 0.085, yc - 0.17, xc + 0.085, yc + 0.17)
+    if metal:
+        square("mcon", xc, yc, CUT)
+
+
+# Device strips
+# A '|' in sd splits the strip's diffusion into pieces under one gate bar.
+def fet(kind, w, l, sd, g):
+    pieces = [piece.split() for piece in sd.split("|")]
+    return {"kind": kind, "w": w, "l": l, "pieces": pieces, "g": g}
+
+
+def alternate(rail, drains):
+    nets = [rail]
+    for drain in drains.split():
+        nets += [drain, rail]
+    return " ".join(nets)
+
+
 def diff_width(spec):
-    return len(spec["sd"]) * SD + (len(spec["sd"]) - 1) * spec["l"]
+    widths = [len(nets) * SD + (len(nets) - 1) * spec["l"] for nets in spec["pieces"]]
+    return sum(widths) + (len(widths) - 1) * PIECE_GAP
+
+
+def footprint(spec):
+    return FOOT_LEFT + diff_width(spec) + STRIP_GAP
+
+
+def spec_nets(spec):
+    return [spec["g"]] + [net for nets in spec["pieces"] for net in nets]
 
 
 # Strip of fingers
 def strip(x, y0, spec):
-    """Draw one diffusion strip with its gates and return the straps that need a net."""
-    kind, width, length, nets, gate = spec["kind"], spec["w"], spec["l"], spec["sd"], spec["g"]
-    fingers = len(nets) - 1
-    right = x + len(nets) * SD + fingers * length
-    rect("diff", x, y0, right, y0 + width)
-    rect("nsdm" if kind == "n" else "psdm", x - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
-
-    # gates and their bar below the diffusion
+    width, length = spec["w"], spec["l"]
     bar_low, bar_high = y0 - 0.6, y0 - 0.27
+    columns = []
+    piece_x = x
+    for nets in spec["pieces"]:
+        right = piece_x + len(nets) * SD + (len(nets) - 1) * length
+        rect("diff", piece_x, y0, right, y0 + width)
+        for i in range(len(nets) - 1):
+            gate_left = piece_x + SD + i * (length + SD)
+            rect("poly", gate_left, bar_high, gate_left + length, y0 + width + 0.13)
+        columns += [(piece_x + i * (SD + length) + SD / 2, net) for i, net in enumerate(nets)]
+        gate_right = right - SD
+        piece_x = right + PIECE_GAP
+    right = piece_x - PIECE_GAP
+    rect("nsdm" if spec["kind"] == "n" else "psdm", x - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
+
+    # gate bar and contact
     pad_x = x - PAD_OFFSET
-    for i in range(fingers):
-        gate_left = x + SD + i * (length + SD)
-        rect("poly", gate_left, bar_high, gate_left + length, y0 + width + 0.13)
-    rect("poly", pad_x - 0.165, bar_low, right - SD, bar_high)
+    rect("poly", pad_x - 0.165, bar_low, gate_right, bar_high)
     pad_y = (bar_low + bar_high) / 2
-    square("licon", pad_x, pad_y, CUT)
+    contact(pad_x, pad_y)
     square("npc", pad_x, pad_y, CUT + 0.2)
-    rect("li", pad_x - 0.085, pad_y - 0.17, pad_x + 0.085, pad_y + 0.17)
-    square("mcon", pad_x, pad_y, CUT)
-    straps = [(pad_x, gate, pad_y + 0.145, "down")]
+    straps = [(pad_x, spec["g"], pad_y - 0.145, pad_y + 0.145, False)]
 
     # source and drain contacts
     licons = column_of_cuts(0.34, CUT, y0 + 0.06, y0 + width - 0.06)
     li_low, li_high = licons[0] - 0.17, licons[-1] + 0.17
     mcons = column_of_cuts(0.36, CUT, li_low, li_high)
-    for i, net in enumerate(nets):
-        xc = x + i * (SD + length) + SD / 2
+    for xc, net in columns:
         for yc in licons:
             square("licon", xc, yc, CUT)
         rect("li", xc - 0.085, li_low, xc + 0.085, li_high)
         for yc in mcons:
             square("mcon", xc, yc, CUT)
-        straps.append((xc, net, (mcons[0] - 0.145, mcons[-1] + 0.145), "sd"))
+        straps.append((xc, net, mcons[0] - 0.145, mcons[-1] + 0.145, True))
     return right, straps
 
 
@@ -108,252 +153,403 @@ def tap_strip(x1, x2, yc, kind):
     rect("met1", x1 + 0.05, yc - 0.17, x2 - 0.05, yc + 0.17)
 
 
-def via_stack(xc, yc):
-    """Vias from met1 up to met3 on one met2 landing pad."""
-    square("via", xc, yc, 0.15)
-    rect("met2", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
-    square("via2", xc, yc, 0.2)
-
-
-# Devices
-def fet(kind, w, l, sd, g):
-    return {"kind": kind, "w": w, "l": l, "sd": sd.split(), "g": g}
-
-
-def alternate(rail, drains):
-    nets = [rail]
-    for drain in drains.split():
-        nets += [drain, rail]
-    return " ".join(nets)
-
-
-# Input conveyor in isolated p-wells, the reference at the axis between halves of its clamp
-# Every unit is one finger as wide as its schematic device, so that the extracted netlist keeps its model bin.
-REFERENCE = fet("n", 6, 1, "vcm gate", "gate")
-INPUT_WELLS = [
-    ("inn", [fet("n", 6, 1, "inn inn", "inn"), fet("n", 6, 1, "inn drainn", "gate")]),
-    ("inp", [fet("n", 6, 1, "inp drainp inp", "gate")]),
-    ("inn", [fet("n", 6, 1, "inn drainn inn", "gate")]),
-    ("inp", [fet("n", 6, 1, "inp drainp inp", "gate")]),
-    ("vcm", [fet("n", 0.5, 0.5, "vcm gate", "pd"), REFERENCE, fet("n", 0.5, 0.5, "gate vcm", "pd")]),
-    ("inn", [fet("n", 6, 1, "inn drainn inn", "gate")]),
-    ("inp", [fet("n", 6, 1, "inp drainp inp", "gate")]),
-    ("inn", [fet("n", 6, 1, "inn drainn inn", "gate")]),
-    ("inp", [fet("n", 6, 1, "drainp inp", "gate"), fet("n", 6, 1, "inp inp", "inp")]),
-]
-
-# Rows as strips left of the axis, the matched group about it, and strips right of it
-
-# Mirror pair inside its cascodes, output sink, start-up and clamps
-MIRROR_ROW = (
-    [fet("n", 6, 0.5, alternate("vss", "out " * 5), "comp"),
-     fet("n", 1, 6, "vss nstack", "ncas"),
-     fet("n", 2, 0.5, "nstack ncas", "ncas"),
-     fet("n", 0.42, 0.5, "vss boostlow", "pdb")],
-    [fet("n", 3.5, 0.5, "vss vss", "vss"),
-     fet("n", 3.5, 0.5, "mirrorlow mirror mirrorlow", "ncas"),
-     fet("n", 3.5, 0.5, "sinklow comp sinklow", "ncas"),
-     fet("n", 3.5, 1, "vss vss", "vss"),
-     fet("n", 3.5, 1, alternate("vss", "mirrorlow sinklow sinklow mirrorlow"), "mirror"),
-     fet("n", 3.5, 1, "vss vss", "vss"),
-     fet("n", 3.5, 0.5, "sinklow comp sinklow", "ncas"),
-     fet("n", 3.5, 0.5, "mirrorlow mirror mirrorlow", "ncas"),
-     fet("n", 3.5, 0.5, "vss vss", "vss")],
-    [fet("n", 6, 3, "det vss det vss", "nbias"),
-     fet("n", 0.42, 2, "boostlow ib", "det"),
-     fet("n", 1, 0.15, "nbias vss pcassink", "pd"),
-     fet("n", 1, 0.15, "ncas vss", "pd"),
-     fet("n", 1, 0.5, "mirror vss comp", "pd")],
-)
-
-# Input sinks mirrored about the bias diode
-SINK_ROW = (
-    [],
-    [fet("n", 6, 3, "vss vss", "vss"),
-     fet("n", 6, 3, "inn vss inp vss inn vss inp vss", "nbias"),
-     fet("n", 6, 3, "nbias vss", "nbias"),
-     fet("n", 6, 3, "vss inn vss inp vss inn vss inp", "nbias"),
-     fet("n", 6, 3, "vss vss", "vss")],
-    [fet("n", 6, 3, "pcas vss pcassink", "pcassink")],
-)
-
-# Fold pair between the halves of the start-up pull-up
-FOLD_ROW = (
-    [fet("p", 0.42, 20, "vdd detmid", "vss"),
-     fet("p", 6, 1, "pstack pcas", "pcas"),
-     fet("p", 6, 1, "nbiastop nbias", "pcas")],
-    [fet("p", 10, 1, "vdd vdd", "vdd"),
-     fet("p", 10, 1, "drainp mirror drainp", "pcas"),
-     fet("p", 10, 1, "drainn comp drainn comp drainn", "pcas"),
-     fet("p", 10, 1, "drainp mirror drainp", "pcas"),
-     fet("p", 10, 1, "vdd vdd", "vdd")],
-    [fet("p", 0.42, 20, "detmid det", "vss"),
-     fet("p", 1, 0.15, "ib vdd pcas", "pdb"),
-     fet("p", 1, 0.15, "drainp vdd drainn", "pdb")],
-)
-
-# Input sources interdigitated about the axis, then the PMOS bias units
-SOURCE_ROW = (
-    [fet("p", 1, 4, "vdd pstack", "pcas")],
-    [fet("p", 10.2, 2, "vdd vdd", "vdd"),
-     fet("p", 10.2, 2, alternate("vdd", "drainp drainn drainp drainn drainp drainn "
-                                        "drainn drainp drainn drainp drainn drainp"), "ib"),
-     fet("p", 10.2, 2, "vdd vdd", "vdd")],
-    [fet("p", 8, 2, "ncas vdd ib vdd pcassink", "ib")],
-)
-
-# Reference pair at the axis between the halves of the output source
-OUTPUT_ROW = (
-    [fet("p", 15.2, 2, alternate("vdd", "out " * 6), "ib")],
-    [fet("p", 9.5, 4, "vdd gate vdd nbiastop vdd", "ib")],
-    [fet("p", 15.2, 2, alternate("vdd", "out " * 6), "ib")],
-)
-
-
-# Bands
+# Bands of strips
+# A band draws its met2 tracks over its own devices, one a net, and its tap above them.
 class Band:
-    def __init__(self, y, down_nets):
-        self.nets = sorted(set(down_nets))
-        self.tracks = {net: y + 0.5 + i * TRACK_PITCH for i, net in enumerate(self.nets)}
-        self.channel_top = y + 0.5 + (len(self.nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + 0.3
+    def __init__(self, y, kind, nets, height, order=None, full_span=(), tracks=None):
+        self.y, self.kind = y, kind
+        self.y0 = y + BAR_ROOM
+        names = order if order else sorted(set(nets))
+        self.tracks = tracks or [(net, self.y0 + TRACK_START + i * TRACK_PITCH) for i, net in enumerate(names)]
+        self.track_y = {}
+        for net, yc in self.tracks:
+            self.track_y.setdefault(net, yc)
+        top_track = self.tracks[-1][1]
+        self.tap_y = max(self.y0 + height + 0.55, top_track + 0.5)
+        self.top = self.tap_y + TAP_HEIGHT / 2
+        self.full_span = set(full_span)
         self.drops = []
+        self.left, self.right = float("inf"), -float("inf")
         self.rail_taps = []
 
-    def drop(self, xc, net, y_top):
-        """Strap from y_top down to the net's track, with its via."""
-        y_track = self.tracks[net]
-        rect("met1", xc - STRAP / 2, y_track - 0.16, xc + STRAP / 2, y_top)
+    def widen(self, x1, x2):
+        self.left, self.right = min(self.left, x1), max(self.right, x2)
+
+    def drop(self, xc, net, low, high):
+        y_track = self.track_y[net]
+        rect("met1", xc - STRAP / 2, min(low, y_track - 0.16), xc + STRAP / 2, max(high, y_track + 0.16))
         square("via", xc, y_track, 0.15)
         self.drops.append((xc, net))
 
-    def place(self, x, y0, specs, tap_net, tap_y):
-        """Place strips left to right, straps of tap_net rise to the tap met1 at tap_y."""
+    def place(self, x, specs, tap_net):
         for spec in specs:
             x += FOOT_LEFT
-            right, straps = strip(x, y0, spec)
-            for xc, net, span, way in straps:
-                if way == "down":
-                    self.drop(xc, net, span)
-                elif net == tap_net:
-                    rect("met1", xc - STRAP / 2, span[0], xc + STRAP / 2, tap_y)
-                else:
-                    self.drop(xc, net, span[1])
+            right, straps = strip(x, self.y0, spec)
+            for xc, net, low, high, is_sd in straps:
+                if is_sd and net == tap_net:
+                    rect("met1", xc - STRAP / 2, low, xc + STRAP / 2, self.tap_y)
+                if net in self.track_y:
+                    self.drop(xc, net, low, high)
             x = right + STRIP_GAP
         return x - STRIP_GAP
 
-
-def footprint(spec):
-    return FOOT_LEFT + diff_width(spec) + STRIP_GAP
-
-
-def well_width(specs):
-    return 0.3 + sum(footprint(spec) for spec in specs) - STRIP_GAP + 0.95
-
-
-def row_axis(row):
-    """Centre of the matched group's diffusion, from the row's left end."""
-    left, centre, _ = row
-    start = sum(footprint(spec) for spec in left)
-    return start + (FOOT_LEFT + sum(footprint(spec) for spec in centre) - STRIP_GAP) / 2
+    def segment(self, left, specs):
+        rail = "vss" if self.kind == "n" else "vdd"
+        last = self.place(left + SEGMENT_EDGE, specs, rail)
+        tap_strip(left + SEGMENT_EDGE + 0.3, last, self.tap_y, "p" if self.kind == "n" else "n")
+        right = last + SEGMENT_EDGE
+        self.widen(left, right)
+        return right
 
 
-def input_axis(wells):
-    """Centre of the reference device, from the deep n-well's left edge."""
-    x = DNWELL_INSIDE
-    for _, specs in wells:
-        inner = x + 0.3
-        for spec in specs:
-            if spec is REFERENCE:
-                return inner + FOOT_LEFT + diff_width(spec) / 2
-            inner += footprint(spec)
-        x += well_width(specs) + WELL_STRIP
-    raise ValueError("the reference device is in no well")
+def segment_width(specs):
+    return 2 * SEGMENT_EDGE + sum(footprint(spec) for spec in specs) - STRIP_GAP
 
 
-def strip_nets(specs, tap_net):
-    nets = []
-    for spec in specs:
-        nets.append(spec["g"])
-        nets += [net for net in spec["sd"] if net != tap_net]
+def specs_nets(specs):
+    return [net for spec in specs for net in spec_nets(spec)]
+
+
+# Long-gate block
+# Devices of l=16 are columns of diffusion under one horizontal gate, so the long sinks take one gate's
+# height instead of a row each. A column straps at most one end to a track; vss ends and internal nodes
+# are linked in li, and the sink drains sit at the bottom so that inp and inn straps stay short.
+INTERNAL = {"tripmid1", "tripmid2"}
+
+
+def long_group(gate, w, l, columns):
+    return {"g": gate, "w": w, "l": l, "columns": columns}
+
+
+def group_width(group):
+    return (len(group["columns"]) - 1) * COLUMN_PITCH_LONG + group["w"]
+
+
+def block_nets(groups):
+    nets = ["vss"]
+    for group in groups:
+        nets.append(group["g"])
+        nets += [net for column in group["columns"] for net in column if net not in INTERNAL]
     return nets
 
 
-def row_band(y, row, kind, x_start):
-    specs = row[0] + row[1] + row[2]
-    rail = "vss" if kind == "n" else "vdd"
-    band = Band(y, strip_nets(specs, rail))
-    y0 = band.channel_top + 0.9
-    tap_y = y0 + max(spec["w"] for spec in specs) + 0.7 + TAP_HEIGHT / 2
-    x_right = band.place(x_start, y0, specs, rail, tap_y)
-    tap_strip(x_start + 0.3, x_right, tap_y, "p" if kind == "n" else "n")
-    band.rail_taps.append((rail, tap_y, x_right))
-    band.right = x_right
-    band.top = tap_y + TAP_HEIGHT / 2 + 0.3
-    if kind == "p":
-        rect("nwell", x_start - 0.6, y, x_right + 0.6, band.top)
-    print(f"  {kind} row at y {y:.2f}: x {x_start:.2f} to {x_right:.2f}, {band.top - y:.2f} um tall, "
-          f"{len(band.nets)} tracks")
-    return band
+def long_block(band, left, groups):
+    y0 = band.y0
+    tap_y = y0 - 0.35
+    bottom = y0 + 0.2
+    height = max(2 * SD + group["l"] for group in groups)
+    column_left = left + 1.3
+    centres = []
+    ends = []
+    for group in groups:
+        w, gate_low = group["w"], bottom + SD
+        gate_high = gate_low + group["l"]
+        top_y = gate_high + SD
+        first = column_left
+        for i, (bottom_net, top_net) in enumerate(group["columns"]):
+            x1 = column_left + i * COLUMN_PITCH_LONG
+            xc = x1 + w / 2
+            bottom_strap = bottom_net not in INTERNAL and bottom_net != "vss"
+            top_strap = top_net not in INTERNAL and not bottom_strap
+            rect("diff", x1, bottom, x1 + w, top_y)
+            ends_of_column = ((bottom + SD / 2, bottom_net, bottom_strap), (top_y - SD / 2, top_net, top_strap))
+            for yc, net, strapped in ends_of_column:
+                contact(xc, yc, metal=strapped)
+                if strapped:
+                    band.drop(xc, net, yc - 0.145, yc + 0.145)
+            if bottom_net == "vss":
+                rect("li", xc - 0.085, tap_y, xc + 0.085, bottom + SD / 2 + 0.17)
+            ends.append((xc, bottom_net, top_net, top_y))
+        last = column_left + group_width(group)
+        rect("poly", first - 0.13, gate_low, last + 0.13, gate_high)
+
+        # gate contact
+        rect("poly", first - 0.6, gate_low, first, gate_low + 0.5)
+        pad_x, pad_y = first - 0.4, gate_low + 0.25
+        contact(pad_x, pad_y)
+        square("npc", pad_x, pad_y, CUT + 0.2)
+        band.drop(pad_x, group["g"], pad_y - 0.145, pad_y + 0.145)
+        centres.append((first + last) / 2)
+        column_left = last + GROUP_GAP
+
+    # links on internal nets
+    for (x_a, bottom_a, top_a, top_y), (x_b, bottom_b, top_b, _) in zip(ends, ends[1:]):
+        if bottom_a == bottom_b and bottom_a in INTERNAL:
+            rect("li", x_a - 0.085, bottom + SD / 2 - 0.17, x_b + 0.085, bottom + SD / 2 + 0.17)
+        if top_a == top_b and (top_a in INTERNAL or top_a == "vss"):
+            rect("li", x_a - 0.085, top_y - SD / 2 - 0.17, x_b + 0.085, top_y - SD / 2 + 0.17)
+
+    right = column_left - GROUP_GAP + 0.3
+    rect("nsdm", left + 1.3 - 0.125, bottom - 0.125, right - 0.3 + 0.125, bottom + height + 0.125)
+    tap_strip(left + 0.1, right, tap_y, "p")
+    band.drop(left + 0.35, "vss", tap_y - 0.17, tap_y + 0.17)
+    band.widen(left, right)
+    print(f"  long-gate block at x {left:.2f}: {len(ends)} columns, {height:.2f} um tall")
+    return right, centres, bottom + height
 
 
-def input_band(y, wells, x_start):
-    nets = [body for body, _ in wells]
-    for body, specs in wells:
-        nets += strip_nets(specs, body)
-    band = Band(y, nets)
-    deep_bottom = band.channel_top + 0.5
+# Poly resistors
+def resistor_pair(band, x_body, nets):
+    y_first = band.track_y[nets[0]]
+    ys = [y_first + i * RESISTOR_PITCH for i in range(len(nets))]
+    low, high = ys[0] - RESISTOR_WIDTH / 2, ys[-1] + RESISTOR_WIDTH / 2
+    x_left, x_right = x_body - RESISTOR_HEAD, x_body + RESISTOR_BODY + RESISTOR_HEAD
+    rect("rpm", x_left - 0.2, low - 0.3, x_right + 0.2, high + 0.3)
+    rect("psdm", x_left - 0.11, low - 0.11, x_right + 0.11, high + 0.11)
+    rect("npc", x_left - 0.095, low - 0.095, x_right + 0.095, high + 0.095)
+    for net, yc in zip(nets, ys):
+        rect("poly", x_left, yc - RESISTOR_WIDTH / 2, x_right, yc + RESISTOR_WIDTH / 2)
+        rect("polyres", x_body, yc - RESISTOR_WIDTH / 2, x_body + RESISTOR_BODY, yc + RESISTOR_WIDTH / 2)
+        for head in (x_body - RESISTOR_HEAD, x_body + RESISTOR_BODY):
+            rect("licon", head + 0.05, yc - 0.095, head + 2.05, yc + 0.095)
+            rect("li", head + 0.03, yc - RESISTOR_WIDTH / 2, head + 2.07, yc + RESISTOR_WIDTH / 2)
+            for xc in column_of_cuts(0.36, CUT, head + 0.1, head + 2.0):
+                square("mcon", xc, yc, CUT)
+            rect("met1", head + 0.03, yc - RESISTOR_WIDTH / 2 + 0.05, head + 2.07, yc + RESISTOR_WIDTH / 2 - 0.05)
+        band.drop(x_right - 1.05, net, yc - 0.2, yc + 0.2)
+    band.drop(x_left + 1.05, "vss", ys[0], ys[-1])
+    band.widen(x_left - 0.2, x_right + 0.2)
+
+
+# Input conveyor in isolated p-wells
+# Every unit is one finger as wide as its schematic device, so that the extracted netlist keeps its model bin.
+# Every input unit has its source on the left.
+INPUT_WELLS = [
+    ("inn", [fet("n", 6, 1, "inn inn", "inn"), fet("n", 6, 1, "inn drainn", "gate")]),
+    ("inp", [fet("n", 6, 1, "inp drainp | inp drainp", "gate")]),
+    ("inn", [fet("n", 6, 1, "inn drainn | inn drainn", "gate")]),
+    ("inp", [fet("n", 6, 1, "inp drainp | inp drainp", "gate")]),
+    ("vcm", [fet("n", 0.5, 0.5, "gate vcm", "pd"), fet("n", 6, 1, "vcm gate", "gate"),
+             fet("n", 6, 1, "vcm pstack", "pstack"), fet("n", 0.5, 0.5, "vcm gate", "pd")]),
+    ("inn", [fet("n", 6, 1, "inn drainn | inn drainn", "gate")]),
+    ("inp", [fet("n", 6, 1, "inp drainp | inp drainp", "gate")]),
+    ("inn", [fet("n", 6, 1, "inn drainn | inn drainn", "gate")]),
+    ("inp", [fet("n", 6, 1, "inp drainp", "gate"), fet("n", 6, 1, "inp inp", "inp")]),
+]
+REFERENCE_WELL = 4
+
+# Shielded input tracks
+INPUT_TRACKS = ["pd", "pstack", "vss", "inp", "vss", "inn", "vss", "drainp", "gate", "drainn", "vcm"]
+
+
+def well_width(specs):
+    return WELL_LEFT + sum(footprint(spec) for spec in specs) - STRIP_GAP + WELL_RIGHT
+
+
+# Well positions
+def well_lefts(end_gap):
+    lefts, x = [], DNWELL_INSIDE
+    for i, (_, specs) in enumerate(INPUT_WELLS):
+        lefts.append(x)
+        x += well_width(specs) + WELL_STRIP + (end_gap if i in (0, len(INPUT_WELLS) - 2) else 0)
+    return lefts, x - WELL_STRIP + DNWELL_INSIDE
+
+
+def unit_offsets(end_gap):
+    lefts, _ = well_lefts(end_gap)
+    centre = lefts[REFERENCE_WELL] + well_width(INPUT_WELLS[REFERENCE_WELL][1]) / 2
+    units = {"inp": [], "inn": []}
+    for left, (_, specs) in zip(lefts, INPUT_WELLS):
+        x = left + WELL_LEFT
+        for spec in specs:
+            x += FOOT_LEFT
+            for nets in spec["pieces"]:
+                if spec["g"] == "gate" and nets[0] in units:
+                    units[nets[0]].append(x + SD + spec["l"] / 2)
+                x += len(nets) * SD + (len(nets) - 1) * spec["l"] + PIECE_GAP
+            x += STRIP_GAP - PIECE_GAP
+    return {body: sum(xs) / len(xs) - centre for body, xs in units.items()}
+
+
+# The reference well is wider than the others, which pulls the two centroids apart; the end wells move out
+# by the gap that brings them together again.
+def centroid_split(end_gap):
+    offsets = unit_offsets(end_gap)
+    return offsets["inn"] - offsets["inp"]
+
+
+END_GAP = centroid_split(0) / (centroid_split(0) - centroid_split(1))
+
+
+def input_axis():
+    lefts, _ = well_lefts(END_GAP)
+    return lefts[REFERENCE_WELL] + well_width(INPUT_WELLS[REFERENCE_WELL][1]) / 2
+
+
+def input_band(y, deep_left):
+    deep_bottom = y + DNWELL_OUTSIDE
     pwell_bottom = deep_bottom + DNWELL_INSIDE
-    y0 = pwell_bottom + 0.9
-    tap_y = y0 + max(spec["w"] for _, specs in wells for spec in specs) + 0.7 + TAP_HEIGHT / 2
-    pwell_top = tap_y + TAP_HEIGHT / 2 + 0.3
+    height = max(spec["w"] for _, specs in INPUT_WELLS for spec in specs)
+    band = Band(pwell_bottom, "n", [], height, order=INPUT_TRACKS, full_span=("inp", "inn", "vss"))
+    pwell_top = band.tap_y + TAP_HEIGHT / 2 + 0.3
     deep_top = pwell_top + DNWELL_INSIDE
-    deep_left = x_start
-    x = deep_left + DNWELL_INSIDE
     holes = db.Region()
 
-    # one isolated p-well for each group, body tied by its own tap
-    for body, specs in wells:
-        well_left = x
-        right = band.place(x + 0.3, y0, specs, body, tap_y)
-        stub_x = right + 0.45
+    # one p-well a group
+    lefts, deep_width = well_lefts(END_GAP)
+    for left, (body, specs) in zip(lefts, INPUT_WELLS):
+        x = deep_left + left
         well_right = x + well_width(specs)
-        tap_strip(well_left + 0.3, well_right - 0.3, tap_y, "p")
-        band.drop(stub_x, body, tap_y + 0.17)
-        holes.insert(db.DBox(well_left, pwell_bottom, well_right, pwell_top).to_itype(layout.dbu))
-        x = well_right + WELL_STRIP
-    deep_right = x - WELL_STRIP + DNWELL_INSIDE
+        last = band.place(x + WELL_LEFT, specs, body)
+        tap_strip(x + WELL_LEFT, last + 0.55, band.tap_y, "p")
+        band.drop(last + 0.35, body, band.tap_y - 0.17, band.tap_y + 0.17)
+        holes.insert(db.DBox(x, pwell_bottom, well_right, pwell_top).to_itype(layout.dbu))
+    deep_right = deep_left + deep_width
 
-    # deep n-well with its ring and strips at vdd
+    # deep n-well and ring
     rect("dnwell", deep_left, deep_bottom, deep_right, deep_top)
     outer = db.Region(db.DBox(deep_left - DNWELL_OUTSIDE, deep_bottom - DNWELL_OUTSIDE,
                               deep_right + DNWELL_OUTSIDE, deep_top + DNWELL_OUTSIDE).to_itype(layout.dbu))
     top.shapes(layer_index["nwell"]).insert(outer - holes)
     ring_tap_y = deep_top - 0.315
     tap_strip(deep_left + 0.3, deep_right - 0.3, ring_tap_y, "n")
-    band.rail_taps.append(("vdd", ring_tap_y, deep_right - 0.3))
-    band.right = deep_right + DNWELL_OUTSIDE
-    band.top = deep_top + DNWELL_OUTSIDE + 0.3
+    band.rail_taps.append(("vdd", ring_tap_y))
+    band.widen(deep_left - DNWELL_OUTSIDE, deep_right + DNWELL_OUTSIDE)
+    band.top = deep_top + DNWELL_OUTSIDE
+    offsets = unit_offsets(END_GAP)
     print(f"  deep n-well at y {y:.2f}: {deep_right - deep_left:.2f} by {deep_top - deep_bottom:.2f} um, "
-          f"{len(wells)} isolated p-wells")
+          f"{len(INPUT_WELLS)} isolated p-wells, end wells {END_GAP:.2f} um further out, "
+          f"inp units {offsets['inp']:+.3f} um and inn units {offsets['inn']:+.3f} um off the axis")
     return band
 
 
-# Build about one axis
-ROWS = [(MIRROR_ROW, "n"), (SINK_ROW, "n"), (FOLD_ROW, "p"), (SOURCE_ROW, "p"), (OUTPUT_ROW, "p")]
-axis = max([input_axis(INPUT_WELLS)] + [row_axis(row) for row, _ in ROWS])
-print(f"drawing paltra_otra, matched groups about x = {axis:.2f}")
-bands = [input_band(0.0, INPUT_WELLS, axis - input_axis(INPUT_WELLS))]
-for row, kind in ROWS:
-    bands.append(row_band(bands[-1].top, row, kind, axis - row_axis(row)))
+# Sinks about their diode
+SINK_GROUPS = [
+    long_group("vss", 0.5, 16, [("vss", "vss")]),
+    long_group("nbias", 0.5, 16, [(net, "vss") for net in
+                                  "inp inn inp inn inp inn inn nbias inp inn inp inn inp inp inn".split()]),
+    long_group("vss", 0.5, 16, [("vss", "vss")]),
+    long_group("det", 0.42, 16, [("tripmid1", "trip"), ("tripmid1", "tripmid2"), ("vss", "tripmid2")]),
+    long_group("ncas", 0.52, 16, [("vss", "nstack")]),
+]
+SINK_GROUP = 1
 
-# Spine columns for nets that leave a band, ports and rails
+# NMOS strips beside the block
+NMOS_LEFT = [
+    fet("n", 6, 0.5, alternate("vss", "out " * 5), "comp"),
+    fet("n", 6, 3, "pcas vss pcassink", "pcassink"),
+    fet("n", 1, 0.15, "ncas vss nstack | trip vss nbias | pcassink vss", "pd"),
+    fet("n", 1, 0.5, "mirror vss comp", "pd"),
+    fet("n", 0.42, 1, "vss det", "trip"),
+    fet("n", 0.42, 0.5, "vss boostlow", "pdb"),
+]
+# Mirror pair between dummies
+NMOS_RIGHT = [
+    fet("n", 2, 0.5, "vss vss", "vss"),
+    fet("n", 2, 0.5, "nstack ncas | mirrorlow mirror | sinklow comp sinklow | mirror mirrorlow", "ncas"),
+    fet("n", 2, 0.5, "mirrorsource mirrorlow | sinksource sinklow sinksource | mirrorlow mirrorsource", "mirror"),
+    fet("n", 2, 0.5, "vss vss", "vss"),
+    fet("n", 0.42, 6, "boostlow ib", "det"),
+]
+
+# PMOS bias and folds
+PMOS_LEFT = [
+    fet("p", 8, 2, "pcassink vdd pstack vdd trip vdd trip vdd ncas", "ib"),
+    fet("p", 6, 1, "nbiastop nbias", "pcas"),
+    fet("p", 2, 1, "pstack pcas", "pcas"),
+    fet("p", 1, 0.15, "ib vdd pcas | drainp vdd drainn", "pdb"),
+]
+PMOS_RIGHT = [
+    fet("p", 4, 1, "vdd vdd", "vdd"),
+    fet("p", 4, 1, "drainp mirror drainp | drainn comp drainn comp drainn | drainp mirror drainp", "pcas"),
+    fet("p", 4, 1, "vdd vdd", "vdd"),
+    fet("p", 0.42, 1, "vdd det", "trip"),
+]
+
+# Sources about their diode
+SOURCE_ROW = [
+    fet("p", 9.6, 2, "vdd vdd", "vdd"),
+    fet("p", 9.6, 2, alternate("vdd", "drainp drainn drainp drainn drainp drainn"), "ib"),
+    fet("p", 8, 2, "vdd ib vdd", "ib"),
+    fet("p", 9.6, 2, alternate("vdd", "drainn drainp drainn drainp drainn drainp"), "ib"),
+    fet("p", 9.6, 2, "vdd vdd", "vdd"),
+]
+SOURCE_AXIS = 2
+
+# Output halves about references
+OUTPUT_ROW = [
+    fet("p", 15.2, 2, alternate("vdd", "out " * 6), "ib"),
+    fet("p", 9.5, 4, "vdd gate vdd nbiastop vdd", "ib"),
+    fet("p", 15.2, 2, alternate("vdd", "out " * 6), "ib"),
+]
+OUTPUT_AXIS = 1
+
+
+def axis_offset(specs, index):
+    start = SEGMENT_EDGE + sum(footprint(spec) for spec in specs[:index])
+    return start + FOOT_LEFT + diff_width(specs[index]) / 2
+
+
+# Floor plan
+sink_offset = 1.3 + group_width(SINK_GROUPS[0]) + GROUP_GAP + group_width(SINK_GROUPS[SINK_GROUP]) / 2
+left_part = max(input_axis(), segment_width(NMOS_LEFT) + sink_offset, segment_width(PMOS_LEFT) + sink_offset,
+                axis_offset(SOURCE_ROW, SOURCE_AXIS), axis_offset(OUTPUT_ROW, OUTPUT_AXIS),
+                RESISTOR_BODY / 2 + RESISTOR_HEAD + 0.2)
+axis = left_part + DNWELL_OUTSIDE
+print(f"drawing paltra_otra, matched groups about x = {axis:.2f}")
+bands = []
+
+# input band
+bands.append(input_band(0.0, axis - input_axis()))
+
+# resistor band
+resistor_nets = ["mirrorsource", "vss", "sinksource"]
+resistor_y = bands[-1].top + 0.3
+resistor_tracks = [(net, resistor_y + 0.9 + i * RESISTOR_PITCH / 2) for i, net in enumerate(resistor_nets)]
+resistor_band = Band(resistor_y, "n", [], 0, tracks=resistor_tracks)
+resistor_pair(resistor_band, axis - RESISTOR_BODY / 2, ["mirrorsource", "sinksource"])
+resistor_band.top = resistor_band.tracks[-1][1] + RESISTOR_WIDTH / 2 + 0.3 + 0.6
+bands.append(resistor_band)
+print(f"  resistors at y {resistor_band.y:.2f}: two of {RESISTOR_WIDTH} by {RESISTOR_BODY} um")
+
+# NMOS band and block
+nmos_nets = sorted(set(specs_nets(NMOS_LEFT) + specs_nets(NMOS_RIGHT) + block_nets(SINK_GROUPS)) - {"vss"})
+shield = nmos_nets.index("inn")
+nmos_nets[shield:shield + 2] = ["inn", "vss", "inp"]
+nmos = Band(resistor_band.top, "n", [], max(spec["w"] for spec in NMOS_LEFT + NMOS_RIGHT), order=nmos_nets)
+block_left = axis - sink_offset
+nmos.segment(block_left - segment_width(NMOS_LEFT), NMOS_LEFT)
+block_right, centres, block_top = long_block(nmos, block_left, SINK_GROUPS)
+nmos.segment(block_right, NMOS_RIGHT)
+bands.append(nmos)
+print(f"  n band at y {nmos.y:.2f}: x {nmos.left:.2f} to {nmos.right:.2f}, {nmos.top - nmos.y:.2f} um tall, "
+      f"{len(nmos.tracks)} tracks, sinks centred {centres[SINK_GROUP] - axis:+.3f} um off the axis")
+
+# PMOS band over NMOS
+pmos_nets = specs_nets(PMOS_LEFT) + specs_nets(PMOS_RIGHT)
+pmos = Band(nmos.top + 0.3, "p", pmos_nets, max(spec["w"] for spec in PMOS_LEFT + PMOS_RIGHT))
+pmos_left_end = pmos.segment(block_left - 0.3 - segment_width(PMOS_LEFT), PMOS_LEFT)
+pmos_right_left = block_right + 0.3
+pmos_right_end = pmos.segment(pmos_right_left, PMOS_RIGHT)
+bands.append(pmos)
+print(f"  p band at y {pmos.y:.2f}: {pmos.top - pmos.y:.2f} um tall, {len(pmos.tracks)} tracks")
+
+# source and output rows
+rows = []
+row_y = max(pmos.top, block_top + 0.5)
+for name, specs, index in (("sources", SOURCE_ROW, SOURCE_AXIS), ("output", OUTPUT_ROW, OUTPUT_AXIS)):
+    band = Band(row_y, "p", specs_nets(specs), max(spec["w"] for spec in specs))
+    band.segment(axis - axis_offset(specs, index), specs)
+    bands.append(band)
+    rows.append(band)
+    print(f"  p row {name} at y {band.y:.2f}: x {band.left:.2f} to {band.right:.2f}, "
+          f"{band.top - band.y:.2f} um tall, {len(band.tracks)} tracks")
+    row_y = band.top
+
+# joined PMOS n-wells
+rect("nwell", pmos.left, pmos.y, pmos_left_end, rows[0].y + 0.1)
+rect("nwell", pmos_right_left, pmos.y, pmos_right_end, rows[0].y + 0.1)
+rect("nwell", min(band.left for band in rows), rows[0].y, max(band.right for band in rows), row_y + 0.3)
+
+# Spine columns
+# Columns run over the devices at the axis, with inp and inn either side of a vss column.
 uses = {}
 for band in bands:
-    for net in band.nets:
+    for net in set(net for net, _ in band.tracks):
         uses[net] = uses.get(net, 0) + 1
-column_nets = sorted(net for net in uses if uses[net] > 1 or net in PORTS)
-column_nets += [rail for rail in ("vdd", "vss") if rail not in column_nets]
-spine_left = max(band.right for band in bands) + 1.5
+column_nets = sorted(net for net in uses if (uses[net] > 1 or net in PORTS) and net not in ("inp", "vss", "inn"))
+column_nets = column_nets[:len(column_nets) // 2] + ["inp", "vss", "inn"] + column_nets[len(column_nets) // 2:]
+spine_left = axis - (len(column_nets) - 1) * COLUMN_PITCH / 2
 column_x = {net: spine_left + i * COLUMN_PITCH for i, net in enumerate(column_nets)}
 column_span = {}
 
@@ -363,19 +559,24 @@ def reach(net, yc):
     column_span[net] = (min(low, yc), max(high, yc))
 
 
-# Tracks run to their column
+# Tracks to their columns
 for band in bands:
-    for net, yc in band.tracks.items():
+    for net, yc in band.tracks:
         xs = [xc for xc, drop_net in band.drops if drop_net == net]
-        x_end = column_x[net] + 0.2 if net in column_x else max(xs) + 0.2
-        rect("met2", min(xs) - 0.2, yc - TRACK_WIDTH / 2, x_end, yc + TRACK_WIDTH / 2)
         if net in column_x:
-            rect("met2", column_x[net] - 0.25, yc - 0.15, column_x[net] + 0.25, yc + 0.15)
+            xs.append(column_x[net])
+        if net in band.full_span:
+            xs += [band.left + 0.5, band.right - 0.5]
+        rect("met2", min(xs) - 0.2, yc - TRACK_WIDTH / 2, max(xs) + 0.2, yc + TRACK_WIDTH / 2)
+        if net in column_x:
+            rect("met2", column_x[net] - 0.25, yc - 0.14, column_x[net] + 0.25, yc + 0.14)
             square("via2", column_x[net], yc, 0.2)
             reach(net, yc)
-    for rail, yc, x_from in band.rail_taps:
-        rect("met1", x_from - 0.5, yc - 0.17, column_x[rail] + 0.2, yc + 0.17)
-        via_stack(column_x[rail], yc)
+    for rail, yc in band.rail_taps:
+        xc = column_x[rail]
+        square("via", xc, yc, 0.15)
+        rect("met2", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
+        square("via2", xc, yc, 0.2)
         reach(rail, yc)
 
 for net, xc in column_x.items():
@@ -386,7 +587,10 @@ for net, xc in column_x.items():
         text = db.DText(net, db.DTrans(db.DVector(xc, (low + high) / 2)))
         top.shapes(layer_index["met3.label"]).insert(text)
 
+# Write and report
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 box = top.dbbox()
-print(f"wrote {OUTPUT}: {box.width():.2f} by {box.height():.2f} um, {len(column_nets)} spine columns")
+area = box.width() * box.height()
+print(f"wrote {OUTPUT}: {len(column_nets)} spine columns")
+print(f"cell {box.width():.2f} by {box.height():.2f} um, area {area:.0f} um2 (budget {AREA_BUDGET:.0f} um2)")
