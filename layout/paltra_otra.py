@@ -7,6 +7,10 @@ OUTPUT = "build/gds/paltra_otra.gds"
 PORTS = ["inp", "inn", "out", "comp", "vcm", "ib", "pd", "pdb", "vdd", "vss"]
 AREA_BUDGET = 5000.0
 
+# The PMOS gate line ib moves with vdd at AC, so a wire beside a signal net injects supply ripple. It takes no
+# band track and no spine column, where signal straps and columns would cross it.
+BIAS_LINE = "ib"
+
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "licon": (66, 44), "npc": (95, 20),
@@ -19,6 +23,7 @@ SD = 0.29              # source and drain length, holds one contact column
 CUT = 0.17             # licon and mcon size
 STRAP = 0.26           # vertical met1 strap width
 PAD_OFFSET = 0.55      # gate contact centre left of the diffusion
+PAD_BELOW = 0.435      # gate contact centre below the diffusion
 FOOT_LEFT = 0.72       # strip footprint left of the diffusion
 STRIP_GAP = 0.5
 PIECE_GAP = 0.3        # between pieces of one strip
@@ -122,7 +127,7 @@ def strip(x, y0, spec):
     # gate bar and contact
     pad_x = x - PAD_OFFSET
     rect("poly", pad_x - 0.165, bar_low, gate_right, bar_high)
-    pad_y = (bar_low + bar_high) / 2
+    pad_y = y0 - PAD_BELOW
     contact(pad_x, pad_y)
     square("npc", pad_x, pad_y, CUT + 0.2)
     straps = [(pad_x, spec["g"], pad_y - 0.145, pad_y + 0.145, False)]
@@ -139,6 +144,19 @@ def strip(x, y0, spec):
             square("mcon", xc, yc, CUT)
         straps.append((xc, net, mcons[0] - 0.145, mcons[-1] + 0.145, True))
     return right, straps
+
+
+def via_stack(xc, yc):
+    square("via", xc, yc, 0.15)
+    rect("met1", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
+    rect("met2", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
+
+
+def pin(xc, yc, net):
+    rect("met2", xc - 0.14, yc - 0.25, xc + 0.14, yc + 0.25)
+    square("via2", xc, yc, 0.2)
+    square("met3", xc, yc, 0.6)
+    top.shapes(layer_index["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(xc, yc))))
 
 
 def tap_strip(x1, x2, yc, kind):
@@ -171,6 +189,8 @@ class Band:
         self.drops = []
         self.left, self.right = float("inf"), -float("inf")
         self.rail_taps = []
+        self.bias = []
+        self.pads = []
 
     def widen(self, x1, x2):
         self.left, self.right = min(self.left, x1), max(self.right, x2)
@@ -190,6 +210,10 @@ class Band:
                     rect("met1", xc - STRAP / 2, low, xc + STRAP / 2, self.tap_y)
                 if net in self.track_y:
                     self.drop(xc, net, low, high)
+                elif net == BIAS_LINE:
+                    self.bias.append((xc, high, is_sd))
+                if not is_sd:
+                    self.pads.append(xc)
             x = right + STRIP_GAP
         return x - STRIP_GAP
 
@@ -503,7 +527,8 @@ bands.append(resistor_band)
 print(f"  resistors at y {resistor_band.y:.2f}: two of {RESISTOR_WIDTH} by {RESISTOR_BODY} um")
 
 # NMOS band and block
-nmos_nets = sorted(set(specs_nets(NMOS_LEFT) + specs_nets(NMOS_RIGHT) + block_nets(SINK_GROUPS)) - {"vss"})
+nmos_nets = specs_nets(NMOS_LEFT) + specs_nets(NMOS_RIGHT) + block_nets(SINK_GROUPS)
+nmos_nets = sorted(set(nmos_nets) - {"vss", BIAS_LINE})
 shield = nmos_nets.index("inn")
 nmos_nets[shield:shield + 2] = ["inn", "vss", "inp"]
 nmos = Band(resistor_band.top, "n", [], max(spec["w"] for spec in NMOS_LEFT + NMOS_RIGHT), order=nmos_nets)
@@ -517,7 +542,8 @@ print(f"  n band at y {nmos.y:.2f}: x {nmos.left:.2f} to {nmos.right:.2f}, {nmos
 
 # PMOS band over NMOS
 pmos_nets = specs_nets(PMOS_LEFT) + specs_nets(PMOS_RIGHT)
-pmos = Band(nmos.top + 0.3, "p", pmos_nets, max(spec["w"] for spec in PMOS_LEFT + PMOS_RIGHT))
+pmos = Band(nmos.top + 0.3, "p", [net for net in pmos_nets if net != BIAS_LINE],
+            max(spec["w"] for spec in PMOS_LEFT + PMOS_RIGHT))
 pmos_left_end = pmos.segment(block_left - 0.3 - segment_width(PMOS_LEFT), PMOS_LEFT)
 pmos_right_left = block_right + 0.3
 pmos_right_end = pmos.segment(pmos_right_left, PMOS_RIGHT)
@@ -528,7 +554,8 @@ print(f"  p band at y {pmos.y:.2f}: {pmos.top - pmos.y:.2f} um tall, {len(pmos.t
 rows = []
 row_y = max(pmos.top, block_top + 0.5)
 for name, specs, index in (("sources", SOURCE_ROW, SOURCE_AXIS), ("output", OUTPUT_ROW, OUTPUT_AXIS)):
-    band = Band(row_y, "p", specs_nets(specs), max(spec["w"] for spec in specs))
+    row_nets = [net for net in specs_nets(specs) if net != BIAS_LINE]
+    band = Band(row_y, "p", row_nets, max(spec["w"] for spec in specs))
     band.segment(axis - axis_offset(specs, index), specs)
     bands.append(band)
     rows.append(band)
@@ -540,6 +567,55 @@ for name, specs, index in (("sources", SOURCE_ROW, SOURCE_AXIS), ("output", OUTP
 rect("nwell", pmos.left, pmos.y, pmos_left_end, rows[0].y + 0.1)
 rect("nwell", pmos_right_left, pmos.y, pmos_right_end, rows[0].y + 0.1)
 rect("nwell", min(band.left for band in rows), rows[0].y, max(band.right for band in rows), row_y + 0.3)
+
+# Bias line
+# Met1 bars under the gate bars join each band's ib gates and drains. Met2 joins the rows at the diode, takes over
+# from met1 in the p band before the next gate contact, and runs down the cell's two edges.
+def bias_bar(band, right=None):
+    pad_y = band.y0 - PAD_BELOW
+    xs = [xc for xc, _, _ in band.bias] + ([right] if right else [])
+    rect("met1", min(xs) - STRAP / 2, pad_y - 0.145, max(xs) + STRAP / 2, pad_y + 0.145)
+    for xc, high, is_sd in band.bias:
+        if is_sd:
+            rect("met1", xc - STRAP / 2, pad_y, xc + STRAP / 2, high)
+    return pad_y
+
+
+sources, outputs = rows
+boost_x, boost_high, _ = nmos.bias[0]
+boost_y = boost_high - 0.145
+output_y = bias_bar(outputs, right=boost_x)
+source_y = bias_bar(sources)
+
+# diode to the output row
+diode_x, diode_high, _ = next(strap for strap in sources.bias if strap[2])
+jumper_y = sources.tap_y - 0.5
+rect("met1", diode_x - STRAP / 2, diode_high - 0.1, diode_x + STRAP / 2, jumper_y + 0.16)
+via_stack(diode_x, jumper_y)
+via_stack(diode_x, output_y)
+rect("met2", diode_x - 0.13, jumper_y, diode_x + 0.13, output_y)
+
+# p band to its switch
+pmos_y = pmos.y0 - PAD_BELOW
+pmos_pad_x = min(xc for xc, _, is_sd in pmos.bias if not is_sd)
+switch_x, switch_high, _ = next(strap for strap in pmos.bias if strap[2])
+handover_x = min(xc for xc in pmos.pads if xc > pmos_pad_x) - 0.6
+rect("met1", pmos_pad_x - STRAP / 2, pmos_y - 0.145, handover_x, pmos_y + 0.145)
+rect("met1", switch_x - STRAP / 2, pmos_y, switch_x + STRAP / 2, switch_high)
+for xc in (pmos_pad_x, handover_x, switch_x):
+    via_stack(xc, pmos_y)
+rect("met2", handover_x, pmos_y - 0.13, switch_x, pmos_y + 0.13)
+
+# down the edges
+left_x = min(xc for xc, _, _ in outputs.bias)
+via_stack(left_x, output_y)
+rect("met2", left_x - 0.13, pmos_y, left_x + 0.13, output_y)
+pin(left_x, (pmos_y + output_y) / 2, BIAS_LINE)
+via_stack(boost_x, boost_y)
+via_stack(boost_x, output_y)
+rect("met2", boost_x - 0.13, boost_y, boost_x + 0.13, output_y)
+print(f"  bias line: bars at y {pmos_y:.2f}, {source_y:.2f} and {output_y:.2f}, "
+      f"edges at x {left_x:.2f} and {boost_x:.2f}")
 
 # Spine columns
 # Columns run over the devices at the axis, with inp and inn either side of a vss column.
