@@ -105,421 +105,527 @@ Supply and references
 
 Signal
    Bias vin at vcm. The testbench drives it through 1 kOhm. At the centre frequency the gain from vin
-   to vbp is 2.17 to 2.19 over the codes (ac, tt, make test on commit 243d6f6). Both outputs rest at
-   vcm and were loaded with 2 pF each. With 200 mVpp at vbp every OTRA output stays between 0.596 and
-   1.216 V and the THD is -54.7 dB or better at every corner (thd, make test on commit 243d6f6), so
-   200 mVpp at vbp is the signal level that this datasheet covers.
+   to vbp is 6.79915 to 7.31158 dB over the codes (ac, tt). vbp drives the next stage, and every figure holds
+   with 10 pF in parallel with 100 kOhm to vcm on it, the least load that you may connect. vlp carries
+   2 pF. With 200 mVpp at vbp every OTRA output stays between 0.59676 and 1.22091 V and the THD is
+   -51.859 dB or better at every corner (thd), so 200 mVpp at vbp is the signal level that this
+   datasheet covers.
 
 Power-down and wake-up
    Drive pd high to put PALTRA to sleep. The bias block cuts every OTRA branch, and switches hold the
-   two integrating capacitors discharged. The supply current is then 1.6 nA at ff_hot (sleep, make
-   test on commit 243d6f6). Drive pd low to enable the filter. An internal release timer raises
-   ``ready`` 1.78 to 2.37 us after enable over the three locked corners (startup, commit ecbc8a5),
-   which opens the discharge switches so the resonator starts from rest. ``ready`` is not a pin.
+   two integrating capacitors discharged. The supply current is then 0.00154839 uA at ff_hot
+   (sleep). Drive pd low to enable the filter. An internal release timer raises ``ready`` 1.77 to 2.40 us
+   after enable over process, MIM, supply and temperature (``make release``, commit 7665ea6), which opens
+   the discharge switches so the resonator starts from rest. At low supply the bias lines are still
+   settling within a few mV when ``ready`` rises; the output rows below hold with it. ``ready`` is
+   not a pin.
 
    Allow 3 us after pd falls before you count on the bias and 40 us before you count on the output.
-   At 3 us the supply current is within 0.41% of its final value at every corner, from 40 us on every
-   OTRA output stays within 1.38 mV of its final value, and at 40 us the carrier is within 5.9% of its
-   final amplitude at tt (startup and carrier, make test on commit 243d6f6). Every start-up figure was
-   run with the code already set, so set the code before you enable the filter.
+   At 3 us the supply current is within 0.436568% of its final value at every corner,
+   from 40 us on every OTRA output stays within 2.38971 mV of its final value, and at 40 us
+   the carrier is within 6.38734% of its final amplitude at tt (startup and carrier).
+   Every start-up figure was run with the code already set, so set the code before you enable the
+   filter.
 
-   While the bias comes up, the supply current peaks at 2.3 mA about 0.38 us after pd falls, and
-   both outputs swing to about 1.65 V before they return to vcm. The first microsecond draws 0.53 nC
-   from vdd (startup, tt, ``make datasheet`` on commit 4e06b52). Size the supply's decoupling for that
-   peak, and ignore the outputs until 40 us.
+   While the bias comes up, the supply current peaks at most 1.23241 times its awake value
+   at tt, ss_cold and ff_hot and 1.20333 times at the crossing corners
+   (startup, 20 ns averages). Each OTRA ends its own start-up boost when a replica of its sources
+   reaches the bias, so the bias lines do not overshoot.
 
 Trim
    Drive code0 to code3 with static CMOS levels, 0 or vdd. The testbench drives them through 1 kOhm.
-   f0 rises with every code step, by at most 4.14% a step (4.37% in the worst of 30 mismatch samples),
-   and spans 183.5 to 325.6 kHz at tt. The bandwidth moves by at most 2.44% from its code-8 value over
-   the codes, so you trim f0 alone.
+   f0 rises with every code step, by at most 4.14304% a step (4.21413% in the worst of 30
+   mismatch samples), and spans 183.45 to 325.841 kHz at tt. The bandwidth moves by at most
+   6.80722% from its code-8 value over the codes at tt, ss_cold and ff_hot, so you trim f0 alone.
 
    To pick the code, measure f0 at each of the 16 codes and keep the code whose f0 lies nearest to
    250 kHz. The benches take f0 as the geometric mean of the two -3 dB edges of vbp/vin. Because the
-   largest step is 4.14%, the nearest code lands within about 2.1% of 250 kHz wherever 250 kHz lies
-   inside the span. The trimmed code is 8 at tt, 13 at ss_cold, 2 at ff_hot, 0 at ss_lowrc_cold and 15 at
-   ff_highrc_hot (ac, commit ecbc8a5), so the crossings use the whole range of the bank.
+   largest step is about 4.1%, the nearest code lands within about 2.1% of 250 kHz wherever 250 kHz
+   lies inside the span. The trimmed code is 8 at tt, 13 at ss_cold, 2 at ff_hot, 0 at ss_lowrc_cold and 15 at
+   ff_highrc_hot (ac), so the crossings use the whole range of the bank.
 
 Supply to output
-   The transfer from vdd to vbp was run at the trimmed code and at that code's f0 (supply, commit
-   ecbc8a5). Only vdd carries the ac signal. vcm, the ibias source and the code levels stay at their DC
-   values, vin is held at vcm through 1 kOhm, and both outputs carry 2 pF. The rejection in the table
-   is the peak gain from vin at the same code (ac, commit ecbc8a5) less the supply transfer.
+   The transfer from vdd to vbp was run at the trimmed code and at that code's f0 (supply). Only vdd
+   carries the ac signal. vcm, the ibias source and the code levels stay at their DC values, vin is
+   held at vcm through 1 kOhm, and vbp carries its 10 pF and 100 kOhm load.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - Trimmed code
-        - f0
         - vdd to vbp
-        - Rejection against vin
       * - tt
-        - 8
-        - 249.6 kHz
-        - -8.3 dB
-        - 15.0 dB
+        - -32.8769 dB
       * - ss_cold
-        - 13
-        - 246.0 kHz
-        - -3.6 dB
-        - 10.3 dB
+        - -33.7907 dB
       * - ff_hot
-        - 2
-        - 252.6 kHz
-        - -10.3 dB
-        - 17.1 dB
+        - -35.1776 dB
+      * - ss_lowrc_cold
+        - -45.5191 dB
+      * - ff_highrc_hot
+        - -27.0565 dB
 
-   Keep the ripple on vdd near 250 kHz well below the carrier at vin. A vcm that follows vdd, or code
-   levels taken from a rippling supply, change this transfer and were not run.
+   The plot below gives the transfer from 10 kHz to 10 MHz at tt, ss_cold and ff_hot (supply, make
+   test on commit 7665ea6; ``make supply-plot`` redraws it). Keep the ripple on vdd near 250 kHz well below the carrier at
+   vin. A vcm that follows vdd, or code levels taken from a rippling supply, change this transfer and
+   were not run.
+
+   .. image:: paltra_supply.png
 
 Plots
 -----
 
-The plots come from the runs of ``make datasheet`` on commit 4e06b52, drawn by ``doc/plots.py`` once
-it read the model bench's log from ``command.log``.
+The first four plots and the supply plot above were drawn by ``doc/plots.py`` and
+``doc/supply_plot.py`` from the run folders of ``make test`` on commit 7665ea6 (revision 2 of the
+OTRA, extracted). ``make datasheet`` runs the same benches and redraws them.
 
-f0 and bandwidth at every code and corner, with the trimmed code circled (ac, ``make datasheet``).
+f0 and bandwidth at every code and corner, with the trimmed code circled (ac, make test on commit 7665ea6).
 The dashed lines are 250 kHz and 25 kHz, and the dotted lines are 25 kHz +/-30%.
 
 .. image:: paltra_f0_bw.png
 
 The band-pass response vbp/vin at codes 0, 8 and 15 at tt, on transistors (solid) and in the model
-(dashed) (model, tt, ``make datasheet``).
+(dashed) (model, tt, make test on commit 7665ea6).
 
 .. image:: paltra_response.png
 
-f0 at every code on transistors and in the model, and the model's error (model, ``make datasheet``).
+f0 at every code on transistors and in the model, and the model's error (model, make test on commit 7665ea6).
 
 .. image:: paltra_model_f0.png
 
 Start-up from power-down at tt with code 8 and no signal: the supply current, both outputs and the
-internal ``ready`` (startup, tt, ``make datasheet``). The dotted lines mark 3 us and 40 us.
+internal ``ready`` (startup, tt, make test on commit 7665ea6). The dotted lines mark 3 us and 40 us.
 
 .. image:: paltra_startup.png
 
-The drawn OTRA, 95.8 by 97.5 um, with its common-centroid input stage in isolated p-wells (``make
-pictures``).
+The drawn OTRA, 77.67 by 62.52 um, with its common-centroid input stage in isolated p-wells at the
+bottom and the output source at the top (``make pictures``).
 
 .. image:: paltra_otra_layout.png
 
 Performance
 -----------
 
-The rows below are the specification's rows and the rows that the project adds. The specification's
-rows and the OTRA rows hold at tt, ss_cold and ff_hot unless a corner is named in the limit, the
-crossing rows at ss_lowrc_cold and ff_highrc_hot, and the temperature-end rows at ss_cold and ff_hot,
-each at -40 and 85 C. The figure is the worst over those corners.
-"Extracted" means the extracted OTRA in all three positions with the other blocks as schematics.
-"make test, 243d6f6" is the ``signoff run`` of ``make test`` on commit 243d6f6, and the circuits are
-unchanged since. "sim BENCH, ecbc8a5" is ``signoff sim`` of that bench on commit ecbc8a5, and "sim
-model, 4e06b52" the model bench in ``make datasheet`` on commit 4e06b52.
+The rows below are the specification's rows and the rows that the project adds, each with its worst
+figure over the corners that it runs at and where that figure falls. ``paltra`` rows run at tt,
+ss_cold and ff_hot unless the limit names a corner, ``crossings`` rows at ss_lowrc_cold and
+ff_highrc_hot, ``otra`` on the drawn cell alone and ``otra_dc`` on the OTRA schematic at all five
+corners. The temperature-end rows also run ss_cold and ff_hot at -40 and 85 C. Every figure is the
+``signoff run`` of ``make test`` on commit 7665ea6, with the extracted OTRA in all three positions
+and the other blocks as schematics. The status reads "on the schematic" because the filter's top
+level is a netlist; the OTRA inside it is the extracted cell in every row but ``otra_dc``.
 
-.. list-table::
+.. list-table:: ``paltra``
    :header-rows: 1
-   :widths: 30 14 14 14 12 16
+   :widths: 44 12 10 6 14 14
 
    * - Row
      - Limit
-     - Figure
-     - Corner
-     - Netlist
-     - Run
-   * - f0 after trim, error from 250 kHz
-     - <= 3%
-     - 1.60%
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - f0 after trim to the best code, error from 250 kHz
+     - at most 3
+     - 1.8814
+     - %
      - ss_cold
-     - extracted
-     - make test, 243d6f6
-   * - f0 after trim, 30 mismatch samples
-     - <= 3%
-     - 1.77%
+     - met on the schematic
+   * - f0 after trim, with mismatch
+     - at most 3
+     - 0.95003
+     - %
+     - tt sample 27
+     - met on the schematic
+   * - f0 rises with every code step (1 = yes)
+     - at least 1
+     - 1
+     -
      - tt
-     - extracted
-     - make test, 243d6f6
-   * - f0 rises with every code
-     - yes
-     - yes
-     - all
-     - extracted
-     - make test, 243d6f6
-   * - f0 rises with every code, 30 mismatch samples
-     - yes
-     - all 30
+     - met on the schematic
+   * - f0 rises with every code step, with mismatch
+     - at least 1
+     - 1
+     -
+     - tt sample 1
+     - met on the schematic
+   * - largest f0 step between adjacent codes
+     - at most 5
+     - 4.143
+     - %
      - tt
-     - extracted
-     - make test, 243d6f6
-   * - largest f0 step
-     - <= 5%
-     - 4.14%
-     - tt, ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - largest f0 step, 30 mismatch samples
-     - <= 5%
-     - 4.37%
+     - met on the schematic
+   * - largest f0 step between adjacent codes, with mismatch
+     - at most 5
+     - 4.2141
+     - %
+     - tt sample 21
+     - met on the schematic
+   * - f0 at code 0, typical
+     - at most 205
+     - 183.45
+     - kHz
      - tt
-     - extracted
-     - make test, 243d6f6
-   * - f0 at code 0
-     - <= 205 kHz at tt
-     - 183.5 kHz
+     - met on the schematic
+   * - f0 at code 15, typical
+     - at least 305
+     - 325.84
+     - kHz
      - tt
-     - extracted
-     - make test, 243d6f6
-   * - f0 at code 15
-     - >= 305 kHz at tt
-     - 325.6 kHz
-     - tt
-     - extracted
-     - make test, 243d6f6
-   * - bandwidth, worst error from 25 kHz
-     - <= 30%
-     - 23.8%
+     - met on the schematic
+   * - worst -3 dB bandwidth over codes, error from 25 kHz
+     - at most 30
+     - 27.866
+     - %
      - ss_cold
-     - extracted
-     - make test, 243d6f6
-   * - bandwidth, worst deviation from code 8
-     - <= 10%
-     - 2.44%
+     - met on the schematic
+   * - worst -3 dB bandwidth over codes, deviation from the code-8 value
+     - at most 10
+     - 6.8072
+     - %
      - ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - supply current at 3 us, error from final
-     - <= 5%
-     - 0.40%
-     - tt, ss_cold
-     - extracted
-     - make test, 243d6f6
-   * - OTRA outputs from 40 us, worst deviation from 100 us
-     - <= 20 mV
-     - 1.38 mV
+     - met on the schematic
+   * - supply current 3 us after enable, error from its final value
+     - at most 5
+     - 0.43657
+     - %
      - ss_cold
-     - extracted
-     - make test, 243d6f6
-   * - supply current awake
-     - <= 300 uA at tt
-     - 245.7 uA
-     - tt
-     - extracted
-     - make test, 243d6f6
-   * - supply current asleep
-     - <= 1 uA at ff_hot
-     - 1.6 nA
-     - ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - phase margin, OTRA 1
-     - >= 55 deg
-     - 74.7 deg
-     - ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - phase margin, OTRA 2
-     - >= 55 deg
-     - 77.9 deg
-     - ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - phase margin, OTRA 3, worst code
-     - >= 55 deg
-     - 80.9 deg
-     - ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - THD, 200 mVpp at vbp at f0, code 15
-     - <= -40 dB
-     - -55.4 dB
-     - ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - lowest OTRA output in the THD run
-     - >= 0.45 V
-     - 0.596 V
+     - met on the schematic
+   * - worst OTRA output deviation from its 100 us value, from 40 us on
+     - at most 20
+     - 2.3897
+     - mV
      - ss_cold
-     - extracted
-     - make test, 243d6f6
-   * - highest OTRA output in the THD run
-     - <= 1.35 V
-     - 1.216 V
+     - met on the schematic
+   * - supply current awake, bench sources excluded
+     - at most 300
+     - 243.57
+     - uA
+     - tt
+     - met on the schematic
+   * - supply current in power-down, bench sources excluded
+     - at most 1
+     - 0.0015484
+     - uA
      - ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - lowest OTRA output, 10 mismatch samples
-     - >= 0.45 V
-     - 0.661 V
-     - tt
-     - extracted
-     - make test, 243d6f6
-   * - highest OTRA output, 10 mismatch samples
-     - <= 1.35 V
-     - 1.195 V
-     - tt
-     - extracted
-     - make test, 243d6f6
-   * - carrier over a tone one octave above, enabled at t = 0
-     - >= 20 dB
-     - 21.8 dB
+     - met on the schematic
+   * - phase margin of OTRA 1 (band-pass) in its filter position
+     - at least 55
+     - 64.539
+     - deg
      - ff_hot
-     - extracted
-     - make test, 243d6f6
-   * - carrier at 40 us, error from final
-     - <= 10% at tt
-     - 5.9%
+     - met on the schematic
+   * - phase margin of OTRA 2 (low-pass) in its filter position
+     - at least 55
+     - 80.842
+     - deg
      - tt
-     - extracted
-     - make test, 243d6f6
+     - met on the schematic
+   * - phase margin of OTRA 3 (summer), worst code
+     - at least 55
+     - 80.323
+     - deg
+     - ff_hot
+     - met on the schematic
+   * - THD of the band-pass output, 200 mVpp at f0
+     - at most -40
+     - -51.859
+     - dB
+     - ff_hot
+     - met on the schematic
+   * - lowest OTRA output voltage in the THD run
+     - at least 0.45
+     - 0.59721
+     - V
+     - ss_cold
+     - met on the schematic
+   * - highest OTRA output voltage in the THD run
+     - at most 1.35
+     - 1.2209
+     - V
+     - ff_hot
+     - met on the schematic
+   * - lowest OTRA output voltage in the THD run, with mismatch
+     - at least 0.45
+     - 0.67424
+     - V
+     - tt sample 3
+     - met on the schematic
+   * - highest OTRA output voltage in the THD run, with mismatch
+     - at most 1.35
+     - 1.1567
+     - V
+     - tt sample 7
+     - met on the schematic
+   * - carrier over a tone one octave above it, at the band-pass output, enabled at t = 0
+     - at least 20
+     - 21.964
+     - dB
+     - ff_hot
+     - met on the schematic
+   * - carrier amplitude at 40 us after enable, error from its final value
+     - at most 10
+     - 6.3873
+     - %
+     - tt
+     - met on the schematic
    * - model against transistors on f0, worst code
-     - <= 3%
-     - 0.99%
+     - at most 3
+     - 0.73167
+     - %
      - ff_hot
-     - model and extracted
-     - sim model, 4e06b52
-   * - model, share of 200 mismatch draws trimmable to 3% (stretch)
-     - >= 99%
-     - 100%
-     - all three
-     - model
-     - sim model, 4e06b52
-   * - output noise, 150 to 400 kHz, over the centre gain (stretch)
-     - <= 60 uVrms at tt
-     - 669 uVrms, unmet
+     - met on the schematic
+   * - model, share of 200 mismatch draws trimmable to within 3%
+     - at least 99
+     - 100
+     - %
      - tt
-     - extracted
-     - make test, 243d6f6
-   * - f0 after trim, temperature ends
-     - <= 3%
-     - 1.60%
-     - ss_cold
-     - extracted
-     - sim ac, ecbc8a5
-   * - bandwidth, worst error from 25 kHz, temperature ends
-     - <= 30%
-     - 30.24%, unmet
-     - ss_cold at 85 C
-     - extracted
-     - sim ac, ecbc8a5
-   * - bandwidth, worst deviation from code 8, temperature ends
-     - <= 10%
-     - 2.44%
-     - ff_hot
-     - extracted
-     - sim ac, ecbc8a5
-   * - OTRA transresistance, worse position
-     - >= 100 MOhm
-     - 217.4 MOhm
-     - ff_hot
-     - extracted
-     - sim otra, ecbc8a5
-   * - OTRA supply current
-     - <= 80 uA at tt
-     - 79.8 uA
+     - met on the schematic (stretch)
+   * - output noise 150 to 400 kHz over centre gain
+     - at most 60
+     - 380.06
+     - uV
      - tt
-     - extracted
-     - sim otra, ecbc8a5
-   * - OTRA outputs from 40 us with 150 mV put on C1 (stretch)
-     - <= 20 mV
-     - 15.2 mV
+     - missed on the schematic (stretch)
+   * - f0 after trim, passive corner against either temperature end
+     - at most 3
+     - 1.8814
+     - %
+     - ss_cold temp=-40
+     - met on the schematic
+   * - worst bandwidth error from 25 kHz, passive corner against either temperature end
+     - at most 30
+     - 34.116
+     - %
+     - ss_cold temp=85
+     - missed on the schematic
+   * - worst bandwidth deviation from code 8, passive corner against either temperature end
+     - at most 10
+     - 6.8072
+     - %
+     - ff_hot temp=85
+     - met on the schematic
+   * - DC transresistance of the OTRA in its worse position
+     - at least 100
+     - 293.66
+     - MOhm
      - ss_cold
-     - extracted
-     - sim startup, ecbc8a5
-   * - crossing: f0 after trim
-     - <= 3%
-     - 1.91%
+     - met
+   * - supply current of one OTRA
+     - at most 80
+     - 79.323
+     - uA
+     - ff_hot
+     - met
+   * - input level against supply at 250 kHz, integrator position, worse input
+     - at most 0.3
+     - 0.25382
+     - %
+     - ss_cold
+     - met
+   * - lag of the p-path gain alpha at 250 kHz, integrator position
+     - at most 1.5
+     - 1.3828
+     - ns
+     - ss_cold
+     - met
+   * - sigma of the p-path gain over 30 OTRA mismatch samples, worst position, in percent of the mean
+     - at most 1.5
+     - 0.6283
+     - %
+     - tt
+     - met on the schematic
+   * - transfer from vdd to vbp at the trimmed code's f0
+     - at most -30
+     - -32.877
+     - dB
+     - tt
+     - met on the schematic
+   * - peak supply current after enable over the awake current, from 20 ns averages
+     - at most 2
+     - 1.2324
+     -
+     - ff_hot
+     - met on the schematic
+   * - worst OTRA output deviation from 40 us on, with 150 mV put on C1 just after release
+     - at most 20
+     - 17.514
+     - mV
+     - ss_cold
+     - met on the schematic (stretch)
+   * - output noise 150 to 400 kHz over centre gain, revision budget
+     - at most 200
+     - 380.06
+     - uV
+     - tt
+     - missed on the schematic
+
+.. list-table:: ``crossings``
+   :header-rows: 1
+   :widths: 44 12 10 6 14 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - f0 after trim to the best code, error from 250 kHz
+     - at most 3
+     - 1.8693
+     - %
      - ff_highrc_hot
-     - extracted
-     - make test, 243d6f6
-   * - crossing: f0 rises with every code
-     - yes
-     - yes
-     - both
-     - extracted
-     - make test, 243d6f6
-   * - crossing: largest f0 step
-     - <= 5%
-     - 4.14%
-     - ff_highrc_hot
-     - extracted
-     - make test, 243d6f6
-   * - crossing: bandwidth, worst error from 25 kHz
-     - <= 30%
-     - 30.1%, unmet
-     - ff_highrc_hot
-     - extracted
-     - make test, 243d6f6
-   * - crossing: bandwidth, worst deviation from code 8
-     - <= 10%
-     - 0.77%
-     - ff_highrc_hot
-     - extracted
-     - make test, 243d6f6
-   * - crossing: supply current at 3 us, error from final
-     - <= 5%
-     - 0.41%
-     - ff_highrc_hot
-     - extracted
-     - make test, 243d6f6
-   * - crossing: OTRA outputs from 40 us
-     - <= 20 mV
-     - 1.19 mV
-     - ff_highrc_hot
-     - extracted
-     - make test, 243d6f6
-   * - crossing: phase margin, OTRA 1
-     - >= 55 deg
-     - 74.2 deg
+     - met on the schematic
+   * - f0 rises with every code step (1 = yes)
+     - at least 1
+     - 1
+     -
      - ss_lowrc_cold
-     - extracted
-     - make test, 243d6f6
-   * - crossing: phase margin, OTRA 2
-     - >= 55 deg
-     - 77.2 deg
-     - ss_lowrc_cold
-     - extracted
-     - make test, 243d6f6
-   * - crossing: phase margin, OTRA 3
-     - >= 55 deg
-     - 81.4 deg
-     - ss_lowrc_cold
-     - extracted
-     - make test, 243d6f6
-   * - crossing: THD
-     - <= -40 dB
-     - -54.7 dB
-     - ss_lowrc_cold
-     - extracted
-     - make test, 243d6f6
-   * - crossing: lowest OTRA output
-     - >= 0.45 V
-     - 0.596 V
-     - ss_lowrc_cold
-     - extracted
-     - make test, 243d6f6
-   * - crossing: highest OTRA output
-     - <= 1.35 V
-     - 1.215 V
+     - met on the schematic
+   * - largest f0 step between adjacent codes
+     - at most 5
+     - 4.1455
+     - %
      - ff_highrc_hot
-     - extracted
-     - make test, 243d6f6
-   * - crossing: carrier over the tone an octave above
-     - >= 20 dB
-     - 21.2 dB
+     - met on the schematic
+   * - worst -3 dB bandwidth over codes, error from 25 kHz
+     - at most 30
+     - 33.414
+     - %
+     - ff_highrc_hot
+     - missed on the schematic
+   * - worst -3 dB bandwidth over codes, deviation from the code-8 value
+     - at most 10
+     - 5.4068
+     - %
      - ss_lowrc_cold
-     - extracted
-     - make test, 243d6f6
+     - met on the schematic
+   * - peak supply current after enable over the awake current, from 20 ns averages
+     - at most 2
+     - 1.2033
+     -
+     - ff_highrc_hot
+     - met on the schematic
+   * - supply current 3 us after enable, error from its final value
+     - at most 5
+     - 0.42012
+     - %
+     - ff_highrc_hot
+     - met on the schematic
+   * - worst OTRA output deviation from its 100 us value, from 40 us on
+     - at most 20
+     - 2.4942
+     - mV
+     - ss_lowrc_cold
+     - met on the schematic
+   * - phase margin of OTRA 1 in its filter position
+     - at least 55
+     - 63.252
+     - deg
+     - ss_lowrc_cold
+     - met on the schematic
+   * - phase margin of OTRA 2 in its filter position
+     - at least 55
+     - 79.699
+     - deg
+     - ss_lowrc_cold
+     - met on the schematic
+   * - phase margin of OTRA 3, worst code
+     - at least 55
+     - 79.652
+     - deg
+     - ss_lowrc_cold
+     - met on the schematic
+   * - THD of the band-pass output, 200 mVpp at f0
+     - at most -40
+     - -52.874
+     - dB
+     - ss_lowrc_cold
+     - met on the schematic
+   * - lowest OTRA output voltage in the THD run
+     - at least 0.45
+     - 0.59676
+     - V
+     - ss_lowrc_cold
+     - met on the schematic
+   * - highest OTRA output voltage in the THD run
+     - at most 1.35
+     - 1.2197
+     - V
+     - ff_highrc_hot
+     - met on the schematic
+   * - carrier over a tone one octave above it, at the band-pass output, enabled at t = 0
+     - at least 20
+     - 21.333
+     - dB
+     - ss_lowrc_cold
+     - met on the schematic
+   * - transfer from vdd to vbp at the trimmed code's f0
+     - at most -30
+     - -27.056
+     - dB
+     - ff_highrc_hot
+     - missed on the schematic
+
+.. list-table:: ``otra``
+   :header-rows: 1
+   :widths: 44 12 10 6 14 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - phase margin of the drawn OTRA in the summer position, extracted
+     - at least 55
+     - 71.805
+     - deg
+     - ff_hot
+     - met
+
+.. list-table:: ``otra_dc``
+   :header-rows: 1
+   :widths: 44 12 10 6 14 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - worst vds - vdsat over the OTRA's signal-path devices, both positions
+     - at least 50
+     - 78.065
+     - mV
+     - ff_hot
+     - met on the schematic
+   * - current of the vcm reference device, which sets the conveyor's common gate
+     - at least 0.9, at most 1.1
+     - 1.0397
+     - uA
+     - ff_hot
+     - met on the schematic
 
 Unmet rows
 ----------
 
-The bandwidth misses its 30% row where high R and C meet 85 C and where low R and C meet -40 C: 30.1%
-at ff_highrc_hot (make test, 243d6f6), 30.24% at ss_cold at 85 C and 30.13% at ff_hot at -40 C (sim
-ac, ecbc8a5). The bandwidth there lies between 17.44 and 32.53 kHz against 17.5 to 32.5 kHz. The
-passives alone span a bandwidth ratio of 1.835 between these ends, of the 1.857 that the row allows,
-and the design notes give the analysis. Both rows stay open in ``signoff/pending``.
+The bandwidth misses its 30% row where high R and C meet 85 C: 33.4144% at
+ff_highrc_hot, where it narrows to 16.6464 kHz at code 15, while at ss_lowrc_cold it is 31.8708 kHz at
+code 0. The extracted OTRA's lag narrows the band at both ends, most at high codes, and the 10 pF load
+on vbp adds to it. The passives alone span a bandwidth ratio of 1.835 between these ends, of the 1.857
+that the row allows, and the design notes give the analysis. The temperature-end rows of ss_cold and
+ff_hot miss for the same reason. Both rows met their limit at an earlier commit, so they stay open in
+``signoff/pending`` as regressions to mend.
 
-The input-referred noise over 150 to 400 kHz is 669 uVrms at tt against the 60 uVrms stretch row
-(noise, tt, make test on commit 243d6f6). It is a .noise estimate. The OTRA's bias sinks and mirrors
-give most of it and the resistors 63 uVrms.
+The transfer from vdd to vbp misses its -30 dB row at ff_highrc_hot (-27.0565 dB). The OTRA's PMOS
+gate line moves with vdd and couples into the output and the conveyor through the drain straps of its
+own fingers. The other four corners meet the row, and the miss stays open in ``signoff/pending``.
+
+The input-referred noise over 150 to 400 kHz is 380.058 uVrms at tt against the
+project's 200 uVrms and the specification's 60 uVrms stretch row. The class-A input sources, the
+mirror and the sinks of the conveyor give most of it. The noise bench prints each device group's
+share.
 
 Model
 -----
@@ -527,7 +633,7 @@ Model
 The Python model of the filter (``model/paltra_model.py``) takes its parameters from block
 simulations at the same corner: the unit resistors and capacitors, the trim bank at every code and the
 extracted OTRA in its three positions. The model bench compares it with the transistors at all 16
-codes (model, ``make datasheet`` on commit 4e06b52):
+codes (model, ``make test`` on commit 7665ea6):
 
 .. list-table::
    :header-rows: 1
@@ -537,33 +643,28 @@ codes (model, ``make datasheet`` on commit 4e06b52):
      - ss_cold
      - ff_hot
    * - model against transistors on f0, worst code
-     - 0.70%
-     - 0.52%
-     - 0.99%
+     - 0.506536%
+     - 0.442859%
+     - 0.73167%
    * - draws of 200 that trim within 3% of 250 kHz
-     - 100%
-     - 100%
-     - 100%
-   * - worst trimmed f0 error over the draws
-     - 2.06%
-     - 2.02%
-     - 2.08%
+     - 100.0%
+     - 100.0%
+     - 100.0%
    * - input noise over 150 to 400 kHz at code 8, estimate
-     - 666 uVrms
-     - 699 uVrms
-     - 628 uVrms
+     - 430.939 uVrms
+     - 410.717 uVrms
+     - 436.731 uVrms
 
 The draws move each resistor string by the kit's Pelgrom coefficients (0.91% a unit for the 0.69 um
 unit, 0.19 to 0.45% for the 1.41 um units) and each MIM unit likewise, and take the bank and the
-OTRAs from 30 fixed-seed mismatch samples of their own block benches. The model's noise estimate
-counts the resistors' thermal noise and each OTRA's input current noise. It stands beside the noise
-bench's ``.noise`` figure of 669 uVrms at tt (noise, make test on commit 243d6f6), which also counts
-the bias block, the switches and the fixture.
+OTRAs from 30 fixed-seed mismatch samples of their own block benches. The OTRA samples give a sigma
+of 0.6283% on the p-path gain alpha at tt. The model's noise estimate counts the
+resistors' thermal noise and each OTRA's input current noise. It stands beside the noise bench's
+``.noise`` figure of 380.058 uVrms at tt, which also counts the bias block, the switches and the
+fixture.
 
 Mismatch sweep on transistors
-   ``make mismatch`` runs the ac bench at tt with 200 fixed-seed mismatch samples on the extracted
-   OTRA. Of its 200 samples none failed, every one rose with every code, and every
-   one trimmed within 3% of 250 kHz: the worst trimmed f0 error is 2.02% (sample 68, code 8) and the
-   worst step 4.42% (sample 153). The run is the command of ``make mismatch``, started on commit
-   08601a9 before the target was written; the circuits and the ac bench are unchanged since. The
-   model's draws give the same picture: 100% within 3% and a worst trimmed error of 2.06% at tt.
+   ``make mismatch`` ran the ac bench at tt with 200 fixed-seed mismatch samples on commit 08601a9,
+   with revision 1 of the OTRA. Of its 200 samples none failed, every one rose with every code, and
+   every one trimmed within 3% of 250 kHz: the worst trimmed f0 error was 2.02% (sample 68, code 8)
+   and the worst step 4.42% (sample 153). It has not been run on revision 2.

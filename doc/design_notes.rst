@@ -113,35 +113,37 @@ Revision 2 of the OTRA
 
 The second revision keeps the Salama-Soliman structure, a current-conveyor input followed by a
 common-source gain stage, and the folded input of revision 1. It changes the devices whose noise or
-supply sensitivity reaches the virtual grounds, and the start-up boost. Unless named otherwise the
-figures are the otra, noise and startup benches on the schematic OTRA at commit efc6566.
+supply sensitivity reaches the virtual grounds, and the start-up boost. The figures below are the
+``signoff run`` of ``make test`` on commit 7665ea6, with the extracted OTRA, unless another run is
+named.
 
 Degenerated short mirror
    Revision 1 had an undegenerated mirror of four 3.5/1 um fingers at 0.15 V of overdrive, whose
    flicker noise was 56% of the noise power. Revision 2 uses two 2/0.5 um fingers on each side over a
    20 kOhm res_high_po (0.14 V at 7 uA), so the resistors set the mirror ratio and the devices' flicker
    is divided by the degeneration. The devices stay short and the resistors stay small because every
-   p-input signal passes through the mirror pole, and the drawn mirror node carries 21.4 fF of wiring
-   (see the design failures). The p path's lag on the drawn cell is given under Performance in the
-   README.
+   p-input signal passes through the mirror pole, and the drawn mirror node carries about 21 fF of
+   wiring (see the design failures). The p path lags 1.29713, 1.38282 and 1.23904 ns at tt, ss_cold and
+   ff_hot (otra).
 
 Low-voltage cascodes
-   The cascode bias ``ncas`` sits on a diode over a triode device of 0.42/16 um, about 0.45 V above vss
-   at 1 uA, which leaves room for the degeneration and for the mirror devices' drains. The bottom
-   devices are 2 um wide so that their saturation voltage stays below what is left at ff_hot.
+   The cascode bias ``ncas`` sits on a diode over a triode device of 0.52/16 um, which leaves room for
+   the degeneration and for the mirror devices' drains. Its width splits the room between the sink
+   cascode at ff_hot, where ``comp`` sits lowest, and the mirror devices at ss_cold. The bottom devices
+   are 2 um wide so that their saturation voltage stays low. The worst margin over vdsat is
+   78.0653 mV over the five corners (otra_dc, schematic).
 
 Long sinks
    The input sinks went from 6/3 um to 0.5/16 um, about 0.48 V of overdrive at 1 uA a unit. Their gm
-   and their noise current fall with it. They were 17% of the noise power in revision 1 and now give
-   111.6 uVrms.
+   and their noise current fall with it. They were 17% of the noise power in revision 1.
 
 Fold cascode referenced to vcm
    In revision 1 a triode device from vdd set ``pstack``, so the input devices' drains followed vdd and
    their drain-induced barrier lowering moved the inputs with the supply. ``pstack`` now sits one
    input-device gate-source voltage above ``vcm`` (two source units into a diode-connected input unit
    whose source is ``vcm``), so the fold devices hold ``drainp`` and ``drainn`` at a fixed height above
-   the inputs. The conveyor's input level then moves 0.076372%, 0.19756% and 0.0808323% of vdd at
-   250 kHz at tt, ss_cold and ff_hot.
+   the inputs. The conveyor's input level moves 0.176783%, 0.253822% and 0.186739% of vdd at
+   250 kHz at tt, ss_cold and ff_hot on the drawn cell (otra).
 
 Balanced summer
    OTRA 3's p input sees Rp3 (6.8 kOhm res_high_po, the summing node's resistance to ``vcm``), so its
@@ -153,35 +155,43 @@ Replica-latched start-up boost
    output source drew many times its awake current. The boost is now ended by the line itself. Four
    source units (``xtrip``) on ``ib`` pull ``trip`` up against a weak pull-down, and once they win, the
    inverter takes ``det`` low, which ends the boost and turns the pull-down off. The latch draws no
-   current awake, and ``xstrip`` rearms it in power-down. The peak supply current after enable is
-   1.09704, 1.08953 and 1.14486 times the awake current at tt, ss_cold and ff_hot (startup, schematic
-   OTRA).
+   current awake, and ``xstrip`` rearms it in power-down. The peak supply current after enable is at
+   most 1.23241 times the awake current at tt, ss_cold and ff_hot and 1.20333 at the
+   crossing corners (startup).
 
 Current
    The sources were cut from 14.5 to 14 uA and the fold from 7.5 to 7 uA, so that the added cascode
-   bias fits. One OTRA draws 79.0892, 78.0501 and 79.3223 uA at tt, ss_cold and ff_hot.
+   bias fits. One OTRA draws 79.0906, 78.0519 and 79.323 uA at tt, ss_cold and ff_hot (otra).
 
 Noise
-   The input noise at tt is 349.249 uVrms against the project's 200 uVrms (noise, tt, schematic OTRA),
-   from 669 uVrms in revision 1. By device group the sources give 230.2 uVrms, the mirror 206.6, the
-   sinks 111.6, the bias devices 93.96 and the resistors 69.3. Three recorded attempts
-   (``signoff/records/noise_budget_*.txt``) show why 200 uVrms is out of reach in this structure. A
-   weak-inversion class-A source carries shot noise in proportion to its current, and the 14 uA of each
-   side is set by the 6 uA of signal room. Degenerating it across 0.3 V removes its noise (280 uVrms)
-   but leaves it no room at ss_cold, because ``drainp`` must sit an input-device gate voltage above
-   ``vcm``. Degenerating the mirror across 0.3 V gives 311.963 uVrms but its stack runs out of room and
-   the p path lags past 1.5 ns. With the sources silent, attempt 3 still gives 280 uVrms from the
-   mirror, the sinks and the bias devices. A class-AB conveyor is the next step. The row stays listed in
-   ``signoff/pending`` with its best figure.
+   The input noise at tt is 380.058 uVrms against the project's 200 uVrms (noise), from
+   669 uVrms in revision 1. On the drawn cell the bench splits it into 373.6 uVrms from the
+   OTRAs, 68.54 uVrms from the resistors and 13.85 uVrms from the rest (noise, tt, make test on
+   commit 7665ea6). On the schematic OTRA at tt the same bench names the groups, at the input:
+   mirror 262, input sources 230.7, input sinks 111.8, bias 94.22, resistors 69.45, output stage
+   5.122 and others 14.1 uVrms, of 385.121 uVrms in all (noise, tt, ``--schematic``, commit 7665ea6).
+   Three recorded attempts (``signoff/records/noise_budget_*.txt``,
+   on the schematic OTRA) show why 200 uVrms is out of reach in this structure. A weak-inversion
+   class-A source carries shot noise in proportion to its current, and the 14 uA of each side is set by
+   the 6 uA of signal room. Degenerating it across 0.3 V removes its noise (280 uVrms) but leaves it no
+   room at ss_cold, because ``drainp`` must sit an input-device gate voltage above ``vcm``.
+   Degenerating the mirror across 0.3 V gives 311.963 uVrms but its stack runs out of room and the p
+   path lags past 1.5 ns. With the sources silent, attempt 3 still gives 280 uVrms from the mirror,
+   the sinks and the bias devices. The mirror's degeneration was later cut from 28 to 20 kOhm for the
+   drawn cell's lag, which raises its share. A class-AB conveyor is the next step. The row stays
+   listed in ``signoff/pending``.
 
 Drawn OTRA
 ----------
 
 ``layout/paltra_otra.py`` draws the OTRA with klayout.db into ``build/gds/paltra_otra.gds`` (``make
-layout``). Revision 2 is 77.67 by 62.95 um (4890 um2, printed by ``make layout``, commit LAYOUTCOMMIT), so three cells take 0.0147 mm2 against the 0.015 mm2 budget. Revision 1
-was 9336 um2, a third of it routing channels and a met3 spine beside the rows. In revision 2 the met2
-tracks of each band run over its own devices and the met3 columns sit over the cell at the matching
-axis. From the bottom the cell holds the input wells, the two mirror resistors, the NMOS band with a
+layout``). Revision 2 is 77.67 by 62.52 um (4856 um2, printed by ``make layout`` and by ``signoff run
+signoff/otra.toml``, commit 7665ea6), so three cells take 0.0146 mm2 against the 0.015 mm2 budget.
+Revision 1 was 9336 um2, a third of it routing channels and a met3 spine beside the rows. In
+revision 2 the met2 tracks of each band run over its own devices and the met3 columns sit over the
+cell at the matching axis. The gate line ``ib`` has no track or column of its own. A met1 bar runs
+over its poly along each PMOS row and met2 runs down both edges of the cell, so it crosses no signal
+net, because it moves with vdd and would carry supply ripple into any net that it passes. From the bottom the cell holds the input wells, the two mirror resistors, the NMOS band with a
 block of long devices, the PMOS band, the input sources and the output source.
 
 Every matched group is centred on one vertical axis:
@@ -466,6 +476,13 @@ Bandwidth at the crossings
    crossing_bw_abs is listed as unmet with its records, and the passive-temperature row
    bw_abs_crossing is listed in ``signoff/pending``.
 
+   With revision 2 of the OTRA and 10 pF in parallel with 100 kOhm on vbp the misses grew: 33.4144% at
+   ff_highrc_hot, where the bandwidth is 16.6464 kHz at code 15, against 27.4832% at ss_lowrc_cold
+   (31.8708 kHz at code 0), and 34.1156% at ss_cold and 85 C (ac, make test on commit 7665ea6). The
+   load sits inside OTRA 1's integrator and adds its lag at the narrow end. Because both rows met
+   their limit once (commit ad1825a), they are listed as regressions to mend, and the four earlier
+   records are kept as the history of commit 6ef0cfd, not as a claim that the row is out of reach.
+
 Release spread wider than its window
    The C times vdd ramp released between 1.98 and 2.94 us over process, MIM, supply and temperature (a grid
    of startup decks at ss and ff, commit 2db84e7), past 2.6 us with high MIM. At ff_highrc_hot the kick of
@@ -475,6 +492,19 @@ Release spread wider than its window
    1 uA, and the kick starts 0.1 us after the release that the first run measures. Over 81 combinations of
    process, MIM, supply and temperature the release comes at least 0.18 us after every OTRA bias is within
    1% of final and at least 0.20 us before 2.6 us (``make release``, commit a57b36e).
+
+Release before the revised bias settles
+   On revision 2 the release still comes by 2.6 us (0.201324 us to spare at ss_high, 85 C and 1.62 V) but
+   before the bias lines settle in 54 of 81 combinations: -0.406021 us at ss_low, 27 C and 1.62 V against
+   the 0.1 us row (``make release``, commit 7665ea6). The boost latches off by 0.9 us, but the OTRA outputs
+   come back from the rails until about 2 us at 1.62 V: the summer's output falls to 0.03 V at 1.2 us and
+   is back at vcm by 2.0 us, vlp slews from 1.4 to 0.8 V between 1.5 and 1.9 us. That slewing moves ib2 and
+   ib3 by up to 2.7 mV through the gate-drain capacitance of the 24 output-source fingers, and each 2 uA
+   bias line takes about 0.3 us to come back within its 0.65 mV band (release at tt_high, 27 C and 1.62 V
+   with the lines and outputs saved, commit 7665ea6). The outputs still settle within 2.49423 mV from
+   40 us at every corner (startup), so the filter wakes within its rows; the miss is margin on the
+   release. The candidates are holding the OTRA outputs near vcm until the boost latches, so that they
+   never reach the rails, or a stiffer ib line. The row is listed in ``signoff/pending``.
 
 Supply current ringing
    The trapezoidal method alternated the supply current by about 41 uA peak to peak from one time step to
@@ -546,8 +576,11 @@ Floating node in power-down
 Sink cascode in triode at ff_hot
    At ff_hot ``comp`` settles at the output NMOS gate voltage, about 0.58 V, and the sink cascode was
    left with less drain voltage than it needed, so the transresistance fell below the row.
-   Wider bottom devices with a lower saturation voltage and a lower ``ncas`` give 221.933 MOhm at
-   ff_hot.
+   Wider bottom devices with a lower saturation voltage and a lower ``ncas`` gave 221.933 MOhm at
+   ff_hot (otra, ff_hot, schematic OTRA, commit efc6566). That cell still left the sink cascode 27.8966
+   mV over its saturation voltage at ff_hot against the 50 mV headroom row (otra_dc, commit efc6566),
+   so ``xnncasbot`` was widened from 0.42 to 0.52 um once the smaller degeneration freed room at
+   ss_cold.
 
 Start-up peak from the boost
    The revision-1 boost, ended by the sink bias, still drew more than twice the awake current with
@@ -557,7 +590,26 @@ Start-up peak from the boost
 P-path lag on the drawn cell
    With 28 kOhm under the mirror the schematic's p path lagged 1.01179, 1.15234 and 0.909266 ns at tt,
    ss_cold and ff_hot (otra, schematic OTRA, commit efc6566), but the first drawn cell lagged past
-   1.5 ns at all three corners. The extraction puts 21.4 fF of wiring on the mirror node, which joins the fold drains
-   in the PMOS band to the mirror gates in the NMOS band. The lag scales with the degeneration, so the
+   1.5 ns at all three corners. The extraction puts 21.4 fF of wiring on the mirror node, which
+   joins the fold drains in the PMOS band to the mirror gates in the NMOS band. The lag scales with the degeneration, so the
    resistors were cut to 20 kOhm. The headroom that this frees went to the sink cascode at ff_hot,
    through a wider ``xnncasbot``.
+
+Operating point lost at some codes
+   At ff_hot the ac bench's operating point failed at codes 3 and 8. Every stepping method failed,
+   ngspice went on with a warning only, and the ac ran on a state with vcm half discharged, which gave
+   a 7.69% step and a bandwidth 18.47% off its code-8 value (ac, ff_hot, schematic OTRA, commit
+   efc6566). Revision 1 fails the same way at other codes once the gmin steps change, so the circuit's
+   Newton solve is only just found there. The code sweep now checks vcm and both outputs after each
+   operating point and, when they are off, solves again with a 10 GOhm and then a 1 GOhm shunt on
+   every node. A code whose operating point is still off stops the bench with an error.
+
+Supply ripple through the drawn ib line
+   The first drawn revision-2 cell met the supply row on the schematic at ff_highrc_hot (-32.2644 dB,
+   supply, schematic OTRA, commit 51da73f) but gave -25.7591 dB drawn (make test, commit 51da73f). The
+   gate line ``ib`` moves with vdd, and its met2 track and met3 column ran beside ``out``, ``gate``,
+   ``drainp`` and ``drainn``. Without the extracted ``ib`` capacitance the same deck gave -31.09 dB.
+   The line was taken off every signal track and column (commit 7665ea6), which brought its coupling
+   to the eight signal nets from 62.07 to 49.75 fF and the transfer to -27.0565 dB. What is left is the
+   drain straps of the ``ib``-gated fingers next to their own gates, 28.9 fF of it on ``out``, which a
+   route cannot move. The row stays listed in ``signoff/pending`` with three records.

@@ -27,8 +27,8 @@ First round
      - Input and reference devices in isolated p-wells with each body tied to its source, a folded
        stage in place of the stacked PMOS source, weak inversion.
      - Project row otra_headroom (at least 50 mV) on the otra_dc bench at all five corners in
-       ``signoff/otra_dc.toml``, which also holds the reference current to 0.9 to 1.1 uA. 65.4 mV and
-       0.98 uA at ss_cold with the drawn fingers (otra_dc, ss_cold, commit 243d6f6).
+       ``signoff/otra_dc.toml``, which also holds the reference current to 0.9 to 1.1 uA. With revision 2
+       the worst margin is 78.0653 mV over the five corners (otra_dc, make test on commit 7665ea6).
    * - 2
      - OTRA input resistance in series with C1 and C2 widens the bandwidth with code (31 kHz at code 15
        in the first budget, by hand calculation).
@@ -148,17 +148,23 @@ Second round
        temperature: the release comes at least 0.18 us after every OTRA bias settles and at least
        0.20 us before 2.6 us (release, commit a57b36e). Since the OTRA revision the bench reads the
        voltage of the bias lines ib1, ib2 and ib3 on the drawn OTRA, not a device inside it, and counts
-       a line as settled within the voltage that a 1% step of the reference moves it by: at least
-       FIGURE after the settling and FIGURE before 2.6 us (release, commit FIGURE). startup prints the
-       kick figures at every corner.
+       a line as settled within the voltage that a 1% step of the reference moves it by.
+       On revision 2 ``make release`` (commit 7665ea6, 81 runs) meets release_by_2u6, with
+       0.201324 us to spare at ss_high, 85 C and 1.62 V, but misses release_after_settle in 54 of 81
+       combinations: -0.406021 us at ss_low, 27 C and 1.62 V against 0.1 us. The bias lines settle at 1.56 to
+       2.54 us, because the OTRA outputs come back from the rails until about 2 us at 1.62 V and their
+       slewing moves ib2 and ib3 by up to 2.7 mV through the output sources' gate-drain capacitance
+       (release at tt_high, 27 C and 1.62 V with the bias lines and outputs saved, commit 7665ea6). The row
+       is listed in ``signoff/pending`` as a regression to mend. The startup bench prints the kick figures at every corner.
    * - 15
      - The OTRA's locked row must see its worst summer load.
      - minor
      - The otra bench's summer takes the product's 0.3 pF Cc3 and 94 kOhm alone on its summing node,
        the code-0 load of the first bank. That is lighter than any load the product's summing node has
        now that every bank string stays on it, so the bench sees the summer's highest loop gain.
-     - ``signoff/otra.toml`` runs the otra bench on the extracted cell: otra_pm 72.3, 74.4 and 70.4
-       degrees at tt, ss_cold and ff_hot (otra, extracted, commits 431bd2b and d0bd8d3).
+     - ``signoff/otra.toml`` runs the otra bench on the extracted cell: otra_pm 77.646, 81.7749 and
+       71.8049 degrees at tt, ss_cold and ff_hot for revision 2 (otra, extracted, make test on commit
+       7665ea6).
 
 Blocks at the crossings
 -----------------------
@@ -261,12 +267,14 @@ CI time, are not in it yet.
        corner of every configuration. The cancellation capacitors stay unless the input resistance
        falls to about 15 Ohm.
      - Project row otra_supply_coupling (at most 0.3%) on the otra bench's supply_coupling_pct at every
-       corner of ``signoff/paltra.toml``: FIGURE at tt, FIGURE at ss_cold and FIGURE at ff_hot (otra,
-       commit FIGURE). Project rows supply_rejection in ``signoff/paltra.toml`` and
-       crossing_supply_rejection in ``signoff/crossings.toml`` (at most -30 dB) on the supply bench at
-       all five corners: FIGURE at tt, FIGURE at ss_cold, FIGURE at ff_hot, FIGURE at ss_lowrc_cold and
-       FIGURE at ff_highrc_hot (supply, commit FIGURE). ``make supply-plot`` draws the transfer from
-       10 kHz to 10 MHz at tt, ss_cold and ff_hot into ``doc/paltra_supply.png``.
+       corner of ``signoff/paltra.toml``: 0.176783% at tt, 0.253822% at ss_cold and
+       0.186739% at ff_hot (otra, make test on commit 7665ea6). Project rows supply_rejection in
+       ``signoff/paltra.toml`` and crossing_supply_rejection in ``signoff/crossings.toml`` (at most
+       -30 dB) on the supply bench at all five corners: -32.8769 dB at tt, -33.7907 dB at
+       ss_cold, -35.1776 dB at ff_hot, -45.5191 dB at ss_lowrc_cold and
+       -27.0565 dB at ff_highrc_hot (supply, make test on commit 7665ea6). ``make
+       supply-plot`` draws the transfer from 10 kHz to 10 MHz at tt, ss_cold and ff_hot into
+       ``doc/paltra_supply.png``.
    * - 17
      - A longer current-differencing mirror adds lag to the p-path gain alpha, which carries OTRA 2's
        loop input and OTRA 1's A path. Lengthening it to cure its flicker noise raises the lag from
@@ -277,8 +285,10 @@ CI time, are not in it yet.
      - The mirror's flicker noise is cured at a fixed lag, by a short mirror at 0.2 V or more of
        overdrive or by less mirror current. A class-AB input may not raise the input resistance.
      - Project row otra_ppath_lag (at most 1.5 ns) on the otra bench's ppath_lag_ns at every corner of
-       ``signoff/paltra.toml``: FIGURE at tt, FIGURE at ss_cold and FIGURE at ff_hot, a spread of FIGURE
-       over the corners (otra, commit FIGURE). The ac bench's bandwidth rows at all five corners.
+       ``signoff/paltra.toml``: 1.29713 ns at tt, 1.38282 ns at ss_cold and
+       1.23904 ns at ff_hot on the drawn cell (otra, make test on commit 7665ea6). The
+       mirror is two 2/0.5 um fingers over 20 kOhm of res_high_po. The ac bench's bandwidth rows at all
+       five corners.
    * - 19
      - In the leapfrog each resonator holds one non-inverting integrator, so its f0 follows its own
        OTRA's alpha, and one shared code cannot trim three alphas apart. The present mirror gives a
@@ -289,4 +299,5 @@ CI time, are not in it yet.
        mirror overdrive serves this finding and finding 17 together. The leapfrog's ripple and
        bandwidth rows will run with mismatch samples.
      - Project row otra_alpha_match (at most 1.5%) on the model bench's alpha_sigma_pct at tt in
-       ``signoff/paltra.toml``: FIGURE (model, tt, commit FIGURE). The leapfrog is not built yet.
+       ``signoff/paltra.toml``: 0.6283% (model, tt, make test on commit 7665ea6). The
+       leapfrog is not built yet.

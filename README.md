@@ -25,13 +25,13 @@ to its specification by `signoff` over corners and mismatch.
 | Block | File | Contents |
 |---|---|---|
 | paltra | `circuit/paltra.spice` | top level: three OTRAs, bias, bank, discharge switches, filter resistors and capacitors, balance resistors and cancellation capacitors |
-| paltra_otra | `circuit/paltra_otra.spice` | folded current-conveyor input, current-differencing mirror, common-source output, power-down clamps; drawn in `layout/paltra_otra.py` |
+| paltra_otra | `circuit/paltra_otra.spice` | revision 2: folded current-conveyor input with long sinks and a fold cascode referenced to vcm, degenerated current-differencing mirror, common-source output, replica-latched start-up boost, power-down clamps; drawn in `layout/paltra_otra.py` |
 | paltra_bias | `circuit/paltra_bias.spice` | cascoded mirror of the 1 uA reference, power-down steering, release timer |
 | paltra_bank | `circuit/paltra_bank.spice` | four-segment res_high_po trim bank R1, each string switched between `vlp` and `vcm` at its far end |
 | paltra_reset_switch | `circuit/paltra_reset_switch.spice` | transmission gate that holds C1 or C2 discharged until `ready` |
 
-The OTRA is drawn by a klayout.db script with a common-centroid input stage in isolated p-wells
-(picture in `doc/paltra_otra_layout.png`). Every filter figure below runs with the extracted OTRA in
+The OTRA is drawn by a klayout.db script in 4856 um2, with a common-centroid input stage in isolated
+p-wells and shielded, mirrored input tracks (picture in `doc/paltra_otra_layout.png`). Every filter figure below runs with the extracted OTRA in
 all three positions; the bias, bank and switches are still schematics with estimated wire and well
 loads. The design changes from the published circuit, the drawn cell and the design failures met so
 far are in `doc/design_notes.rst`. The review findings and the runs that cover them are in
@@ -42,77 +42,94 @@ PALTRA, the supply-to-output transfer, every row with its figure, corner and run
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` on commit 243d6f6: the filter's
+Every figure below comes from the `signoff run` of `make test` on commit 7665ea6: the filter's
 configuration (`signoff/paltra.toml`) at the three locked corners with 30 mismatch samples for ac and
 10 for thd at tt, and the crossing configuration (`signoff/crossings.toml`) at ss with low R and C at
 1.62 V and -40 C (ss_lowrc_cold) and ff with high R and C at 1.98 V and 85 C (ff_highrc_hot). Each comes
-from the extracted OTRA with the other blocks as schematics.
+from the extracted OTRA with the other blocks as schematics, and vbp carries 10 pF in parallel with
+100 kOhm to vcm.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowrc_cold | ff_highrc_hot |
 |---|---|---|---|---|---|---|
-| f0 after trim, error (best code) | <= 3% | 0.18% (8) | 1.60% (13) | 1.05% (2) | 0.71% (0) | 1.91% (15) |
-| f0 rises with code | monotonic | yes | yes | yes | yes | yes |
-| largest f0 step | <= 5% | 4.14% | 4.13% | 4.14% | 4.12% | 4.14% |
-| f0 at code 0 | <= 205 kHz at tt | 183.5 kHz | 149.1 kHz | 233.0 kHz | 251.8 kHz | 138.1 kHz |
-| f0 at code 15 | >= 305 kHz at tt | 325.6 kHz | 264.7 kHz | 413.0 kHz | 445.9 kHz | 245.2 kHz |
-| bandwidth, worst error from 25 kHz | <= 30% | 6.4% | 23.8% | 19.0% | 29.8% | 30.1% (unmet) |
-| bandwidth, worst deviation from code 8 | <= 10% | 0.53% | 0.69% | 2.44% | 0.51% | 0.77% |
-| supply current at 3 us, error from final | <= 5% | 0.40% | 0.40% | 0.38% | 0.04% | 0.41% |
-| OTRA outputs from 40 us, worst deviation | <= 20 mV | 1.12 mV | 1.38 mV | 1.08 mV | 1.07 mV | 1.19 mV |
-| supply current awake | <= 300 uA at tt | 245.7 uA | | | | |
-| supply current asleep | <= 1 uA at ff_hot | | | 1.6 nA | | |
-| phase margin, OTRA 1 / 2 / 3 | >= 55 deg | 76.5 / 78.5 / 83.2 | 78.5 / 79.5 / 84.8 | 74.7 / 77.9 / 80.9 | 74.2 / 77.2 / 81.4 | 78.9 / 79.9 / 84.4 |
-| THD, 200 mVpp at vbp, code 15 | <= -40 dB | -59.1 dB | -58.9 dB | -55.4 dB | -54.7 dB | -62.0 dB |
-| lowest / highest OTRA output | 0.45 to 1.35 V | 0.684 / 1.127 V | 0.596 / 1.038 V | 0.772 / 1.216 V | 0.596 / 1.038 V | 0.773 / 1.215 V |
-| carrier over the 500 kHz tone | >= 20 dB | 24.1 dB | 25.4 dB | 21.8 dB | 21.2 dB | 25.7 dB |
-| carrier at 40 us, error from final | <= 10% at tt | 5.9% | | | | |
-| input noise, 150 to 400 kHz (stretch) | <= 60 uVrms at tt | 669 uVrms (unmet) | | | | |
+| f0 after trim, error | <= 3% | 0.153832% | 1.88139% | 1.05878% | 0.431767% | 1.8693% |
+| f0 rises with code (1 = yes) | 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| largest f0 step | <= 5% | 4.14304% | 4.12849% | 4.14066% | 4.11919% | 4.14551% |
+| f0 at code 0 | <= 205 kHz at tt | 183.45 kHz | | | | |
+| f0 at code 15 | >= 305 kHz at tt | 325.841 kHz | | | | |
+| bandwidth, worst error from 25 kHz | <= 30% | 11.53% | 27.8656% | 18.0308% | 27.4832% | 33.4144% |
+| bandwidth, worst deviation from code 8 | <= 10% | 3.73944% | 3.09101% | 6.80722% | 5.40678% | 3.51423% |
+| supply current at 3 us, error from final | <= 5% | 0.411869% | 0.436568% | 0.389389% | 0.0395601% | 0.420117% |
+| OTRA outputs from 40 us, worst deviation | <= 20 mV | 2.22776 mV | 2.38971 mV | 2.3531 mV | 2.49423 mV | 2.39992 mV |
+| peak supply current after enable, over awake | <= 2 (project) | 1.22101 | 1.19131 | 1.23241 | 1.18616 | 1.20333 |
+| supply current awake | <= 300 uA at tt | 243.573 uA | | | | |
+| supply current asleep | <= 1 uA at ff_hot | | | 0.00154839 uA | | |
+| phase margin, OTRA 1 | >= 55 deg | 65.5617 | 66.9875 | 64.5388 | 63.2521 | 67.978 |
+| phase margin, OTRA 2 | >= 55 deg | 80.8423 | 81.1887 | 80.8973 | 79.699 | 82.0384 |
+| phase margin, OTRA 3 | >= 55 deg | 81.5236 | 82.2929 | 80.3226 | 79.6522 | 82.6267 |
+| THD, 200 mVpp at vbp, code 15 | <= -40 dB | -56.078 dB | -59.4698 dB | -51.859 dB | -52.8741 dB | -58.6764 dB |
+| lowest OTRA output | >= 0.45 V | 0.685773 V | 0.59721 V | 0.775362 V | 0.59676 V | 0.776189 V |
+| highest OTRA output | <= 1.35 V | 1.12998 V | 1.03968 V | 1.22091 V | 1.04095 V | 1.21974 V |
+| carrier over the 500 kHz tone | >= 20 dB | 24.3584 dB | 25.4646 dB | 21.9642 dB | 21.3332 dB | 26.0324 dB |
+| carrier at 40 us, error from final | <= 10% at tt | 6.38734% | | | | |
+| vdd to vbp at the trimmed code's f0 | <= -30 dB (project) | -32.8769 dB | -33.7907 dB | -35.1776 dB | -45.5191 dB | -27.0565 dB |
+| input noise, 150 to 400 kHz | <= 200 uVrms at tt (project) | 380.058 uVrms (unmet) | | | | |
+| input noise, 150 to 400 kHz (stretch) | <= 60 uVrms at tt | 380.058 uVrms (unmet) | | | | |
+
+| OTRA row (otra bench, each OTRA alone) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DC transresistance | >= 100 MOhm | 747.554 MOhm | 293.664 MOhm | 395.802 MOhm |
+| supply current | <= 80 uA | 79.0906 uA | 78.0519 uA | 79.323 uA |
+| input level against vdd at 250 kHz | <= 0.3% (project) | 0.176783% | 0.253822% | 0.186739% |
+| p-path lag | <= 1.5 ns (project) | 1.29713 ns | 1.38282 ns | 1.23904 ns |
+| sigma of alpha over the model's OTRA samples | <= 1.5% at tt (project) | 0.6283% | | |
+| phase margin in the summer position | >= 55 deg | 77.646 | 81.7749 | 71.8049 |
+| headroom, worst vds - vdsat (schematic) | >= 50 mV | 136.847 mV | 87.2299 mV | 78.0653 mV |
 
 | Mismatch row (tt) | Limit | Worst sample |
 |---|---|---|
-| f0 after trim, 30 samples | <= 3% | 1.77% |
-| f0 rises with code, 30 samples | monotonic | all 30 |
-| largest f0 step, 30 samples | <= 5% | 4.37% |
+| f0 after trim, 30 samples | <= 3% | 0.950026% |
+| f0 rises with code, 30 samples (1 = all) | 1 | 1.0 |
+| largest f0 step, 30 samples | <= 5% | 4.21413% |
+| lowest / highest OTRA output, 10 samples | 0.45 to 1.35 V | 0.674245 / 1.15666 V |
 
-`make mismatch` runs the same ac bench with 200 samples at tt (the same command, started on commit
-08601a9; the circuits and the ac bench are unchanged since): none failed, all 200 rise with every
-code and trim within 3%, the worst trimmed error is 2.02% (sample 68) and the worst step 4.42%
-(sample 153).
-| lowest / highest OTRA output, 10 samples | 0.45 to 1.35 V | 0.661 / 1.195 V |
+`make mismatch` ran the ac bench with 200 samples at tt on commit 08601a9, before the OTRA revision:
+none failed, all 200 rose with every code and trimmed within 3%, the worst trimmed error was 2.02%
+(sample 68) and the worst step 4.42% (sample 153). It has not been run on revision 2.
 
-The bandwidth misses its 30% row by 0.10% at ff_highrc_hot. The project's own rows also run the ac bench
-at the far temperature ends of ss_cold and ff_hot, where it misses by 0.24% (30.24% with high R and C
-at 85 C) and 0.13% (30.13% with low R and C at -40 C). With ideal OTRAs the passives alone take a
-bandwidth ratio of 1.835 between those ends, of the 1.857 that 17.5 to 32.5 kHz allows. The misses are
-listed in `signoff/pending` with their attempts, and the design notes give the analysis.
+Five rows of `make test` and one of `make release` are unmet and listed in `signoff/pending` with
+their figures. The bandwidth misses its 30%
+row where high R and C meet 85 C (33.4144% at ff_highrc_hot, 34.1156% at ss_cold and 85 C): it met
+the row at an earlier commit, so it is a regression to mend, and the 10 pF load on vbp and the drawn
+OTRA's lag take it over. The transfer from vdd to vbp misses -30 dB at ff_highrc_hot (-27.0565 dB)
+through the coupling of the OTRA's ib line to its own drains, after three recorded attempts. The input
+noise is 380.058 uVrms at tt against the project's 200 uVrms, after three recorded attempts, and
+against the specification's 60 uVrms stretch row. `make release` (commit 7665ea6) finds the
+release before the revised bias lines settle in 54 of 81 combinations (-0.406021 us at ss_low, 27 C and
+1.62 V against 0.1 us), a regression from revision 1. The datasheet and the design notes give the
+analysis of each.
 
 The drawn OTRA has its own configuration (`signoff/otra.toml`), which signs off with zero DRC errors in
 KLayout's and Magic's rules, an LVS match, a planted layout fault that LVS catches, and its phase
-margin in the summer position: 72.3, 74.4 and 70.4 degrees at tt, ss_cold and ff_hot against 55. The
-OTRA budgets are held too: transresistance of at least 100 MOhm (217 MOhm at ff_hot), at most 80 uA of
-supply at tt (79.8 uA), and, on the schematic in `signoff/otra_dc.toml`, at least 50 mV of headroom
-(65.4 mV at ss_cold). A second run of the startup bench puts 1.8 pC on C1 0.1 us after the release and
-prints the worst output deviation from 40 us on as a stretch row (15.2 mV at ss_cold). `ready` rises
-at 1.78 to 2.37 us at the three locked corners. Every unmet row and every part not yet built is listed
-in `signoff/pending`.
+margin in the summer position. The cell is 77.67 by 62.52 um (4856 um2), so three take 0.0146 mm2
+against the 0.015 mm2 budget. A second run of the startup bench puts 1.8 pC on C1 0.1 us after the
+release and prints the worst output deviation from 40 us on (17.5136 mV worst,
+limit 20 mV). Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ### Model
 
 The Python model (`model/paltra_model.py`) takes its parameters from block simulations at each corner
-and is held to the transistors by the command bench `model` (`signoff sim` of `signoff/paltra.toml`,
-commit 45ba697): the unit resistors and capacitors, the bank at 16 codes and the extracted OTRA in its
-three positions, then the filter's ac at 16 codes with the extracted OTRA.
+and is held to the transistors by the command bench `model` (in `make test` on commit 7665ea6): the
+unit resistors and capacitors, the bank at 16 codes and the extracted OTRA in its three positions, then
+the filter's ac at 16 codes with the extracted OTRA.
 
 | Row | Limit | tt | ss_cold | ff_hot | Comes from |
 |---|---|---|---|---|---|
-| model against transistors on f0, worst code | <= 3% | 0.70% | 0.52% | 0.99% | model and extracted OTRA |
-| draws of 200 that trim within 3% (stretch) | >= 99% | 100% | 100% | 100% | model |
-| worst trimmed f0 error over the draws | | 2.06% | 2.02% | 2.08% | model |
-| input noise, 150 to 400 kHz, estimate | | 666 uVrms | 699 uVrms | 628 uVrms | model |
+| model against transistors on f0, worst code | <= 3% | 0.506536% | 0.442859% | 0.73167% | model and extracted OTRA |
+| draws of 200 that trim within 3% (stretch) | >= 99% | 100.0% | 100.0% | 100.0% | model |
+| input noise, 150 to 400 kHz, estimate | | 430.939 uVrms | 410.717 uVrms | 436.731 uVrms | model |
 
-The noise estimate stands beside the noise bench's `.noise` figure of 669 uVrms at tt (make test,
-commit 243d6f6). How the model is
-built and where each mismatch coefficient comes from is in the design notes.
+The noise estimate stands beside the noise bench's `.noise` figure of 380.058 uVrms at
+tt. How the model is built and where each mismatch coefficient comes from is in the design notes.
 
 ## Pins
 
@@ -125,7 +142,7 @@ built and where each mismatch coefficient comes from is in the design notes.
 | pd | input | 1 puts the IP to sleep |
 | code0 to code3 | input | static CMOS trim code, code3 is the most significant bit |
 | vin | input | filter input, biased at vcm |
-| vbp | output | band-pass output, the product output, centre gain 2.17 to 2.19 over the codes (ac, tt, commit 243d6f6) |
+| vbp | output | band-pass output, the product output, centre gain 6.79915 to 7.31158 dB over the codes (ac, tt, make test on commit 7665ea6); drives at least 10 pF in parallel with 100 kOhm to vcm |
 | vlp | output | low-pass output, brought out for test |
 
 ## Use
@@ -150,6 +167,13 @@ ff_hot, ac at the two crossing corners) and redraw the plots in `doc/` with `doc
 make datasheet
 ```
 
+Plot the transfer from vdd to vbp from 10 kHz to 10 MHz at tt, ss_cold and ff_hot into
+`doc/paltra_supply.png`:
+
+```
+make supply-plot
+```
+
 Draw the OTRA into `build/gds/paltra_otra.gds`, and redraw its picture:
 
 ```
@@ -166,7 +190,9 @@ make test
 `make test` prints `signoff/pending`, runs pytest on the measurement code, draws the OTRA and then runs
 `signoff run` on each configuration. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. While items stay in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
-The whole run takes about 32 minutes on 8 cores.
+The whole of `.ci/run` took 47 min 37 s on 8 cores in a clean clone of commit 7665ea6 (`real
+47m36.782s`), of which the filter's configuration took 1854 s in its spec check and 306 s in its
+faults; this is over the specification's 30-minute aim.
 
 To run one bench at one corner while you work:
 
