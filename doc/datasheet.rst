@@ -114,7 +114,7 @@ Signal
 Power-down and wake-up
    Drive pd high to put PALTRA to sleep. The bias block cuts every OTRA branch, and switches hold the
    two integrating capacitors discharged. The supply current is then 0.00154839 uA at ff_hot
-   (sleep). Drive pd low to enable the filter. An internal release timer raises ``ready`` 1.77 to 2.40 us
+   (sleep). Drive pd low to enable the filter. An internal release timer raises ``ready`` 1.7681 to 2.3987 us
    after enable over process, MIM, supply and temperature (``make release``, commit 7665ea6), which opens
    the discharge switches so the resonator starts from rest. At low supply the bias lines are still
    settling within a few mV when ``ready`` rises; the output rows below hold with it. ``ready`` is
