@@ -56,7 +56,7 @@ from the extracted OTRA with the other blocks as schematics, and vbp carries 10 
 | largest f0 step | <= 5% | 4.14304% | 4.12849% | 4.14066% | 4.11919% | 4.14551% |
 | f0 at code 0 | <= 205 kHz at tt | 183.45 kHz | | | | |
 | f0 at code 15 | >= 305 kHz at tt | 325.841 kHz | | | | |
-| bandwidth, worst error from 25 kHz | <= 30% | 11.53% | 27.8656% | 18.0308% | 27.4832% | 33.4144% |
+| bandwidth, worst error from 25 kHz | <= 30% | 11.53% | 27.8656% | 18.0308% | 27.4832% | 33.4144% (unmet) |
 | bandwidth, worst deviation from code 8 | <= 10% | 3.73944% | 3.09101% | 6.80722% | 5.40678% | 3.51423% |
 | supply current at 3 us, error from final | <= 5% | 0.411869% | 0.436568% | 0.389389% | 0.0395601% | 0.420117% |
 | OTRA outputs from 40 us, worst deviation | <= 20 mV | 2.22776 mV | 2.38971 mV | 2.3531 mV | 2.49423 mV | 2.39992 mV |
@@ -71,7 +71,7 @@ from the extracted OTRA with the other blocks as schematics, and vbp carries 10 
 | highest OTRA output | <= 1.35 V | 1.12998 V | 1.03968 V | 1.22091 V | 1.04095 V | 1.21974 V |
 | carrier over the 500 kHz tone | >= 20 dB | 24.3584 dB | 25.4646 dB | 21.9642 dB | 21.3332 dB | 26.0324 dB |
 | carrier at 40 us, error from final | <= 10% at tt | 6.38734% | | | | |
-| vdd to vbp at the trimmed code's f0 | <= -30 dB (project) | -32.8769 dB | -33.7907 dB | -35.1776 dB | -45.5191 dB | -27.0565 dB |
+| vdd to vbp at the trimmed code's f0 | <= -30 dB (project) | -32.8769 dB | -33.7907 dB | -35.1776 dB | -45.5191 dB | -27.0565 dB (unmet) |
 | input noise, 150 to 400 kHz | <= 200 uVrms at tt (project) | 380.058 uVrms (unmet) | | | | |
 | input noise, 150 to 400 kHz (stretch) | <= 60 uVrms at tt | 380.058 uVrms (unmet) | | | | |
 
