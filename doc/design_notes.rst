@@ -505,11 +505,12 @@ Release before the revised bias settles
    40 us at every corner (startup), so the filter wakes within its rows; the miss is margin on the
    release. The same run with OTRA 2's inner nodes saved shows why the outputs come back so late: the
    sinks' gate line ``nbias`` starts to rise only once ``pcas`` falls, near 0.8 us, and then charges the
-   gates of fourteen 0.5 by 16 um sinks and their diode from the 1 uA of ``xpnbias``: 0.442 V at 1.0 us, 1.065 V at
-   1.6 us and 1.127 V at 2.0 us against 1.129 V final. Until then the conveyor cannot hold ``n2`` at vcm,
-   and ``n2`` and vlp sit near 1.39 V. The mend is in the cell: a start-up boost for ``nbias`` that
-   stops at its final level, as the ``ib`` boost does, so that the conveyor holds its inputs from the
-   start and the outputs never reach the rails. The row is listed in ``signoff/pending``.
+   gates of fourteen 0.5 by 16 um sinks and their diode from the 1 uA of ``xpnbias``: 0.442 V at
+   1.0 us, 1.065 V at 1.6 us and 1.127 V at 2.0 us against 1.129 V final. Until then the conveyor
+   cannot hold ``n2`` at vcm, and ``n2`` and vlp sit near 1.39 V. The mend is in the cell: a start-up
+   boost for ``nbias`` that stops at its final level, as the ``ib`` boost does, so that the conveyor
+   holds its inputs from the start and the outputs never reach the rails. The row is listed in
+   ``signoff/pending``.
 
 Supply current ringing
    The trapezoidal method alternated the supply current by about 41 uA peak to peak from one time step to
