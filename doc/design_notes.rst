@@ -512,6 +512,17 @@ Release before the revised bias settles
    holds its inputs from the start and the outputs never reach the rails. The row is listed in
    ``signoff/pending``.
 
+   A first trial of that mend ran only on the schematic OTRA, in a scratch copy of the release deck on
+   the sources of commit 4fefc9e, and is not in the cell. A replica sink (0.5 by 16 um, gate ``nbias``)
+   works against a 2 by 2 um PMOS on ``ib``; a minimum inverter turns that node into the feed's enable,
+   and a 0.42 by 4 um PMOS from vdd, behind a PMOS held off by pd, feeds ``nbias`` until the replica
+   wins. The last bias line then settles at 1.6296 us instead of 2.03783 us at tt_high, 1.72884 instead
+   of 2.05238 us at ss_low, 1.76538 instead of 2.21527 us at ss_high and 1.51449 instead of 1.80326 us
+   at ff_low, all at 27 C and 1.62 V, which puts every one of these releases 0.236648 us or more after
+   the settling. The drawn cell settles 0.28 us later than the schematic in the same deck (2.32264
+   against 2.03783 us at tt_high), so the feed alone may still leave ss_low short once drawn. Its
+   start-up peak, its sleep current, its other corners and its area were not run.
+
 Supply current ringing
    The trapezoidal method alternated the supply current by about 41 uA peak to peak from one time step to
    the next around the release (startup, ss_lowrc_cold, commit 2db84e7). Every bench that measures a
