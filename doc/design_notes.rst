@@ -513,7 +513,7 @@ Release before the revised bias settles
    ``signoff/pending``.
 
    A first trial of that mend ran only on the schematic OTRA, in a scratch copy of the release deck on
-   the sources of commit 4fefc9e, and is not in the cell. A replica sink (0.5 by 16 um, gate ``nbias``)
+   the sources of commit 7665ea6, and is not in the cell. A replica sink (0.5 by 16 um, gate ``nbias``)
    works against a 2 by 2 um PMOS on ``ib``; a minimum inverter turns that node into the feed's enable,
    and a 0.42 by 4 um PMOS from vdd, behind a PMOS held off by pd, feeds ``nbias`` until the replica
    wins. The last bias line then settles at 1.6296 us instead of 2.03783 us at tt_high, 1.72884 instead
