@@ -170,14 +170,14 @@ Noise
    commit 7665ea6). On the schematic OTRA at tt the same bench names the groups, at the input:
    mirror 262, input sources 230.7, input sinks 111.8, bias 94.22, resistors 69.45, output stage
    5.122 and others 14.1 uVrms, of 385.121 uVrms in all (noise, tt, ``--schematic``, commit 7665ea6).
-   Three recorded attempts (``signoff/records/noise_budget_*.txt``,
-   on the schematic OTRA) show why 200 uVrms is out of reach in this structure. A weak-inversion
-   class-A source carries shot noise in proportion to its current, and the 14 uA of each side is set by
-   the 6 uA of signal room. Degenerating it across 0.3 V removes its noise (280 uVrms) but leaves it no
-   room at ss_cold, because ``drainp`` must sit an input-device gate voltage above ``vcm``.
-   Degenerating the mirror across 0.3 V gives 311.963 uVrms but its stack runs out of room and the p
-   path lags past 1.5 ns. With the sources silent, attempt 3 still gives 280 uVrms from the mirror,
-   the sinks and the bias devices. The mirror's degeneration was later cut from 28 to 20 kOhm for the
+   Three recorded attempts (``signoff/records/noise_budget_*.txt``, with a patch beside each trial
+   that remakes it on commit efc6566, schematic OTRA) show why 200 uVrms is out of reach in this
+   structure. A weak-inversion class-A source carries shot noise in proportion to its current, and the
+   14 uA of each side is set by the 6 uA of signal room. Degenerating it across 0.3 V removes its noise
+   (276.649 uVrms in all) but starves it at ss_cold, where the OTRA then draws 67.723 uA and the p path
+   lags 1.56338 ns. Degenerating the mirror across 0.3 V gives 311.963 uVrms but its stack runs out of
+   room and the p path lags 2.89392 ns. With the sources silent, attempt 3 still gives 276.649 uVrms
+   from the mirror, the sinks and the bias devices. The mirror's degeneration was later cut from 28 to 20 kOhm for the
    drawn cell's lag, which raises its share. A class-AB conveyor is the next step. The row stays
    listed in ``signoff/pending``.
 
