@@ -73,7 +73,7 @@ sim: check-kit layout
 	  check_sim $(RUNS)/sim/thd.log $(RUNS)/sim/thd $$? && need_figures $(RUNS)/sim/thd/spec/thd/tt/run.log $(THD_FIGURES)
 
 # OTRA share of f0 and bandwidth
-SHARE_CORNERS := tt ss_typ ff_typ tt_cold tt_hot
+SHARE_CORNERS := tt ss_typ ff_typ tt_cold tt_hot tt_lowrc_cold tt_highrc_hot
 SHARE_RUNS := $(RUNS)/share
 
 share: check-kit layout

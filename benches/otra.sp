@@ -19,6 +19,8 @@ let alpha250 = missing
 let phase250 = missing
 let phase1m = missing
 let phase5m = missing
+let phasebare = missing
+let phaseload = missing
 
 * output offsets
 op
@@ -124,6 +126,27 @@ let const.phase1m = phase1meas
 let const.phase5m = phase5meas
 if (couplingp = missing) or (couplingn = missing) or (alpha250 = missing) or (phase250 = missing) or (phase1m = missing) or (phase5m = missing)
   echo "error: supply coupling or p-path gain not measured"
+  let const.failed = 1
+end
+
+* integrator lag from the next stage's load
+* The phase of the closed integrator at 250 kHz, output over the injected current, is taken once with
+* the fixture's light load and Cc alone (Rz1 shorted), and once as in the filter, with Rz1 and
+* 10 pF || 100 kOhm on the output. Their difference is the lag that the load leaves after Rz1's lead.
+alter iinjintn acmag = 1
+alter rzshortint 1m
+ac lin 1 250e3 250e3
+let const.phasebare = cph(v(outint) - v(vcm))
+alter rzshortint 1e12
+alter rnextint 100k
+alter cnextint 10p
+ac lin 1 250e3 250e3
+let const.phaseload = cph(v(outint) - v(vcm))
+alter rnextint 1e12
+alter cnextint 1e-18
+alter iinjintn acmag = 0
+if (phasebare = missing) or (phaseload = missing)
+  echo "error: load lag not measured"
   let const.failed = 1
 end
 
@@ -260,6 +283,8 @@ if failed = 0
   echo "ppath_lag_ns = $&lag_ns"
   echo "ppath_lag_1to5mhz_ns = $&lag_slope_ns"
   echo "ppath_alpha = $&alpha250"
+  let load_lag_ns = -1e9*(phaseload - phasebare)/(2*pi*250e3)
+  echo "load_lag_ns = $&load_lag_ns"
 else
   echo "error: otra bench incomplete, figures withheld"
 end

@@ -34,10 +34,16 @@ xc1intf netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1intg netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1inth netnint fbint sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 rqint fbint netnint 564k
-xccinta compint outint sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xccintb compint outint sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrzint compint zeroint 0 sky130_fd_pr__res_high_po w=1.41 l=31.31
+* bench switch across Rz1, closed only for the reference run of the load lag
+rzshortint compint zeroint 1e12
+xccinta zeroint outint sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xccintb zeroint outint sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 rloadint outint vcm 13k
 cloadint outint 0 2p
+* next stage's load on vbp, switched in for the load lag
+rnextint outint vcm 1e12
+cnextint outint vcm 1e-18
 iinjintp 0 injint dc 0 ac 0
 vinjint injint netpint 0
 fcommonint 0 netnint vinjint 0

@@ -57,3 +57,8 @@ def test_garbled_figure_fails():
     lines = [line.replace("bw_code4_khz = 25.4", "bw_code4_khz = nan") for line in read_case()]
     with pytest.raises(ValueError, match="bad figure"):
         otra_share.read_codes(lines)
+
+
+def test_flatness_is_largest_departure_from_mean():
+    assert otra_share.flatness([99.0, 100.0, 101.0]) == pytest.approx(1.0)
+    assert otra_share.flatness([20.0] * 16) == pytest.approx(0.0)

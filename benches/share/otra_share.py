@@ -43,6 +43,12 @@ def worst_shift(share, reference):
     return worst
 
 
+def flatness(values):
+    """Largest departure from the mean over the codes, in percent."""
+    mean = sum(values) / len(values)
+    return max(100 * abs(value / mean - 1) for value in values)
+
+
 def run_log(folder, corner):
     path = os.path.join(folder, "spec", "ac", corner, "run.log")
     with open(path) as handle:
@@ -55,11 +61,13 @@ def main(arguments):
     transistor_folder, ideal_folder, reference = arguments[:3]
     corners = arguments[3:]
     shares = {}
+    ideal_bandwidth = {}
     for corner in [reference] + corners:
         print(f"reading ac at {corner}")
         transistor = read_codes(run_log(transistor_folder, corner))
         ideal = read_codes(run_log(ideal_folder, corner))
         shares[corner] = ratios(transistor, ideal)
+        ideal_bandwidth[corner] = [ideal["bw"][code] for code in range(CODES)]
     for corner, share in shares.items():
         f0 = share["f0"]
         bw = share["bw"]
@@ -69,6 +77,10 @@ def main(arguments):
         worst = worst_shift(shares[corner], shares[reference])
         print(f"share_shift_f0_{corner}_pct = {worst['f0']:.3f}")
         print(f"share_shift_bw_{corner}_pct = {worst['bw']:.3f}")
+
+    # passive code slope
+    for corner, bandwidth in ideal_bandwidth.items():
+        print(f"ideal_bw_flat_{corner}_pct = {flatness(bandwidth):.3f}")
 
 
 if __name__ == "__main__":
