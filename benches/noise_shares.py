@@ -7,15 +7,20 @@ import sys
 LINE = re.compile(r"^onoise_total(?:[._](?P<name>\S+))? = (?P<value>\S+)$")
 PART_SUFFIXES = ("_thermal", "_1overf", "_flicker")
 
-# device groups inside an OTRA, by name without its trailing digits
+# device groups inside an OTRA, by function, by name without its trailing digits
+# xrsrcp and xrsrcn are the source degeneration of signoff/records/noise_budget_3.patch.
 GROUPS = {
-    "xnmirror": "mirror", "xnsink": "mirror", "xrmirror": "mirror", "xrsink": "mirror",
-    "xnsinkp": "sinks", "xnsinkn": "sinks", "xrsinkp": "sinks", "xrsinkn": "sinks",
+    "xnmirror": "mirror", "xnmirrorc": "mirror", "xrmirror": "mirror",
+    "xnsink": "mirror", "xnsinkc": "mirror", "xrsink": "mirror",
     "xpsourcep": "sources", "xpsourcen": "sources", "xrsourcep": "sources", "xrsourcen": "sources",
+    "xrsrcp": "sources", "xrsrcn": "sources",
+    "xnsinkp": "sinks", "xnsinkn": "sinks", "xrsinkp": "sinks", "xrsinkn": "sinks",
+    "xpfoldp": "fold", "xpfoldn": "fold",
+    "xnp": "inputs", "xnn": "inputs",
     "xnout": "output", "xpout": "output",
 }
-NAMED = ("mirror", "sinks", "sources", "output")
-CLASSES = ("otra", *NAMED, "bias", "resistor", "other", "bench")
+NAMED = ("mirror", "sources", "sinks", "fold", "inputs", "output")
+CLASSES = ("otra", *NAMED, "bias", "filter_resistors", "other", "bench")
 
 
 def device_totals(lines):
@@ -60,15 +65,15 @@ def otra_device(name):
 
 
 def share(name):
-    """Class of a device: an OTRA group, resistor, other or bench."""
+    """Class of a device: an OTRA group, filter resistors, other or bench."""
     path = name.split(".")
     if len(path) < 2 or path[1] != "xdut":
         return "bench"
     inside = otra_device(name)
     if inside is not None:
         return GROUPS.get(inside[1].rstrip("0123456789"), "bias")
-    if name.startswith("r."):
-        return "resistor"
+    if name.startswith("r.") and path[2] != "xbias":
+        return "filter_resistors"
     return "other"
 
 

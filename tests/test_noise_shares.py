@@ -30,13 +30,15 @@ def run_script(folder, lines, gain="2.0"):
 # known groups
 def test_known_group_shares():
     result = noise_shares.shares(noise_shares.device_totals(read_case()))
-    assert result["mirror"] == pytest.approx(5e-6, rel=1e-9)
-    assert result["sinks"] == pytest.approx(10e-6, rel=1e-9)
+    assert result["mirror"] == pytest.approx(7e-6, rel=1e-9)
     assert result["sources"] == pytest.approx(13e-6, rel=1e-9)
+    assert result["sinks"] == pytest.approx(10e-6, rel=1e-9)
+    assert result["fold"] == pytest.approx(5e-6, rel=1e-9)
+    assert result["inputs"] == pytest.approx(6e-6, rel=1e-9)
     assert result["output"] == pytest.approx(17e-6, rel=1e-9)
     assert result["bias"] == pytest.approx(7e-6, rel=1e-9)
-    assert result["otra"] == pytest.approx(math.sqrt(25 + 100 + 169 + 289 + 49) * 1e-6, rel=1e-9)
-    assert result["resistor"] == pytest.approx(10e-6, rel=1e-9)
+    assert result["otra"] == pytest.approx(math.sqrt(49 + 169 + 100 + 25 + 36 + 289 + 49) * 1e-6, rel=1e-9)
+    assert result["filter_resistors"] == pytest.approx(10e-6, rel=1e-9)
     assert result["other"] == pytest.approx(1e-6, rel=1e-9)
     assert result["bench"] == pytest.approx(2e-6, rel=1e-9)
 
@@ -44,11 +46,39 @@ def test_known_group_shares():
 def test_device_names_inside_an_otra():
     assert noise_shares.share("m.xdut.xotra1.xnsink4.msky130_fd_pr__nfet_01v8") == "mirror"
     assert noise_shares.share("m.xdut.xotra1.xnsinkp4.msky130_fd_pr__nfet_01v8") == "sinks"
-    assert noise_shares.share("m.xdut.xotra1.xnsinkc4.msky130_fd_pr__nfet_01v8") == "bias"
     assert noise_shares.share("r.xdut.xotra2.xrsourcen3.rbody") == "sources"
     assert noise_shares.share("r.xdut.xotra2.xrbias1.rhead") == "bias"
-    assert noise_shares.share("r.xdut.xrq1.rbody") == "resistor"
+    assert noise_shares.share("r.xdut.xrq1.rbody") == "filter_resistors"
     assert noise_shares.share("rsig") == "bench"
+
+
+# grouping by function
+def test_mirror_takes_its_cascodes_and_degeneration():
+    for device in ("xnmirror1", "xnmirrorc2", "xnsink1", "xnsinkc2"):
+        assert noise_shares.share(f"m.xdut.xotra1.{device}.msky130_fd_pr__nfet_01v8") == "mirror"
+    for device in ("xrmirror", "xrsink"):
+        assert noise_shares.share(f"r.xdut.xotra1.{device}.rbody") == "mirror"
+
+
+def test_sources_take_their_degeneration():
+    assert noise_shares.share("m.xdut.xotra3.xpsourcep7.msky130_fd_pr__pfet_01v8") == "sources"
+    assert noise_shares.share("r.xdut.xotra3.xrsrcp.rbody") == "sources"
+    assert noise_shares.share("r.xdut.xotra3.xrsrcn.rhead") == "sources"
+
+
+def test_fold_inputs_and_bias_lines_apart():
+    assert noise_shares.share("m.xdut.xotra2.xpfoldp3.msky130_fd_pr__pfet_01v8") == "fold"
+    assert noise_shares.share("m.xdut.xotra2.xpfoldn1.msky130_fd_pr__pfet_01v8") == "fold"
+    assert noise_shares.share("m.xdut.xotra2.xnp5.msky130_fd_pr__nfet_01v8") == "inputs"
+    assert noise_shares.share("m.xdut.xotra2.xnn7.msky130_fd_pr__nfet_01v8") == "inputs"
+    for device in ("xnref", "xnncas", "xnncasbot", "xppcas", "xpnbias1", "xpsrcdiode", "xnsrcbias"):
+        assert noise_shares.share(f"m.xdut.xotra2.{device}.msky130_fd_pr__nfet_01v8") == "bias"
+    assert noise_shares.share("r.xdut.xotra3.xrsrcunit.rbody") == "bias"
+
+
+def test_bias_block_resistor_is_not_a_filter_resistor():
+    assert noise_shares.share("r.xdut.xbias.xrcasc.rbody") == "other"
+    assert noise_shares.share("r.xdut.rw_fb1") == "filter_resistors"
 
 
 def test_schematic_names_are_recognised():
@@ -74,7 +104,7 @@ def test_renumbered_devices_keep_the_classes():
     assert not noise_shares.schematic_names(totals)
     result = noise_shares.shares(totals)
     assert result["otra"] == pytest.approx(5e-6, rel=1e-9)
-    assert result["resistor"] == pytest.approx(math.sqrt(2) * 6e-6, rel=1e-9)
+    assert result["filter_resistors"] == pytest.approx(math.sqrt(2) * 6e-6, rel=1e-9)
     assert result["other"] == pytest.approx(1e-6, rel=1e-9)
     assert result["bench"] == pytest.approx(2e-6, rel=1e-9)
 
@@ -110,12 +140,14 @@ def test_missing_gain_fails():
 def test_command_scales_by_gain(tmp_path):
     run = run_script(tmp_path, read_case())
     assert run.returncode == 0, run.stderr
-    assert "vn_mirror_uvrms = 2.5\n" in run.stdout
-    assert "vn_sinks_uvrms = 5\n" in run.stdout
+    assert "vn_mirror_uvrms = 3.5\n" in run.stdout
     assert "vn_sources_uvrms = 6.5\n" in run.stdout
+    assert "vn_sinks_uvrms = 5\n" in run.stdout
+    assert "vn_fold_uvrms = 2.5\n" in run.stdout
+    assert "vn_inputs_uvrms = 3\n" in run.stdout
     assert "vn_output_uvrms = 8.5\n" in run.stdout
     assert "vn_bias_uvrms = 3.5\n" in run.stdout
-    assert "vn_resistor_uvrms = 5\n" in run.stdout
+    assert "vn_filter_resistors_uvrms = 5\n" in run.stdout
     assert "vn_bench_uvrms = 1\n" in run.stdout
 
 
@@ -124,6 +156,7 @@ def test_command_without_schematic_names_says_so(tmp_path):
     assert run.returncode == 0, run.stderr
     assert "vn_otra_uvrms = 2.5\n" in run.stdout
     assert "vn_mirror_uvrms" not in run.stdout
+    assert "vn_fold_uvrms" not in run.stdout
     assert "vn_bias_uvrms" not in run.stdout
     assert "note: " in run.stdout
 
