@@ -166,6 +166,13 @@ def test_alpha_spread_of_known_samples():
     assert measure.spread_pct([abs(alpha) for alpha in alphas]) == pytest.approx(2.0, rel=1e-9)
 
 
+def test_alpha_samples_match_their_generator():
+    sys.path.insert(0, CASES)
+    import alpha_samples
+    with open(os.path.join(CASES, "alpha_samples.log")) as handle:
+        assert handle.read() == alpha_samples.text()
+
+
 def test_spread_needs_samples():
     with pytest.raises(measure.MeasureError):
         measure.spread_pct([1.0])
