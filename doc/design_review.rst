@@ -1,9 +1,10 @@
 PALTRA design review
 ====================
 
-The plan was reviewed three times by working concrete failing cases through it. The first review came
-before the first cut, the second after the first cut had been run at the crossings of the
-specification's ranges, and the third before revision 2 of the OTRA. These tables keep each finding
+The plan was reviewed by working concrete failing cases through it. The first review came before the
+first cut, the second after the first cut had been run at the crossings of the specification's ranges,
+the third before revision 2 of the OTRA, and the fifth after revision 2 had landed. The fourth round's
+findings, 21 to 26, are not in this file yet. These tables keep each finding
 with its failing case, its severity, the fix, and the test or run that now covers it. Figures name
 the run that made them (bench, corner, commit), and every row of the sign-off configurations is also
 run by ``signoff run`` in CI.
@@ -301,3 +302,97 @@ CI time, are not in it yet.
      - Project row otra_alpha_match (at most 1.5%) on the model bench's alpha_sigma_pct at tt in
        ``signoff/paltra.toml``: 0.6283% (model, tt, make test on commit 7665ea6). The
        leapfrog is not built yet.
+
+Fifth round
+-----------
+
+The fifth review read revision 2 of the OTRA as landed (commit 1b8e247): its netlist, benches, notes
+and records, with small decks of its own on schematic devices. Its figures are hand calculations or
+review decks unless a row names a run of this project. A finding marked open has no run that covers
+it yet, and its last column names the run that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 27
+     - The 10 pF in parallel with 100 kOhm on vbp lags OTRA 1 in its integrator by 2.18, 2.49 and
+       2.84 ns at ss -40 C 1.62 V, tt and ff 85 C 1.98 V (review deck). The lag follows 1/gm of the
+       output stage, so it is largest at the hot, narrow end. The worst bandwidth error at
+       ff_highrc_hot went from 30.1% (ac, commit 6ef0cfd) to 33.4144% with the load (ac, make test on
+       commit 7665ea6).
+     - blocking
+     - A nulling resistor in series with the compensation capacitor, made of a triode NMOS biased
+       from a replica of the output device, about 7 to 8 kOhm, so that the lead tracks 1/gm of the
+       output stage. Rq is then centred again.
+     - Open. A row otra_load_lag on the otra bench, the integrator position's lag with the load at
+       every corner, and bw_abs at the five corners.
+   * - 28
+     - The passives spread 1/(Rq C1) by about 1.785 over corners and temperature against the 1.857
+       of the window, which leaves about 4% for the passive code slope (2.0% with ideal OTRAs, commit
+       260c7b1), the lag's change from the cold to the hot end (about 1.6 to 4.6 ns, the review's
+       reading of the code-range ends) and mismatch (-4.15% to +3.49% of the bandwidth at code 8 over
+       30 samples, ac, tt, make test on commit 1b8e247).
+     - blocking
+     - The passive code slope removed, the lag made to track, and the mismatch spread halved by
+       finding which excess phase moves it.
+     - Open. ``make share`` with ideal OTRAs at both RC-temperature ends, and the README's mismatch
+       spread with its run.
+   * - 29
+     - The sink bias starts last. ib, pcassink, pcas, xpnbiasc and nbias charge one after another,
+       nbias starts near 0.8 us, and the outputs sit near the rails until about 2 us at 1.62 V, so the
+       release comes before the conveyor holds its inputs. The trial feed ends at 25% of the current
+       and does not latch.
+     - serious
+     - A gate bias for xpnbiasc that is valid at enable and a feed that latches off near 90% of the
+       final current, or diode units switched in during wake.
+     - Open. The release bench watching nbias and pcas of every OTRA as well as ib1 to ib3, in all 81
+       combinations of ``make release``.
+   * - 30
+     - The named cause of the supply crossing's miss is not the cause. The 28.9 fF from ib to out
+       injects about 45 nA/V into a node under 1 kOhm, below -60 dB. -45.5191 dB at ss_lowrc_cold
+       against -27.0565 dB at ff_highrc_hot (supply, make test on commit 7665ea6) points to two paths
+       that cancel at one end and add at the other, the net p/n imbalance of vdd-following
+       capacitance into inp/inn, drainp/drainn and mirror/comp, and the band narrowed by the load.
+     - serious
+     - Separate the two paths by the integrator's equivalent input current per volt of vdd, and
+       balance what the extraction shows.
+     - Open. The otra bench's equivalent input current per volt of vdd beside the input level, then
+       the supply row at the five corners after the bandwidth work.
+       ``signoff/records/crossing_supply_rejection_3.txt`` gives the finding, and records 1 and 2
+       there are marked as diagnostics.
+   * - 31
+     - ``option rshunt``, set after a missed operating point in ``benches/code_sweep.spice``, stays
+       on for every later op, ac and transient of the deck. It fired at carrier ff_hot (code 6) and ac
+       tt sample 24 (code 10) in the CI run of commit 1b8e247.
+     - serious
+     - Reset the option after the operating point, steer the solve with ``.nodeset`` on the latch and
+       bias lines, and print the number of codes that needed help.
+     - Open. A row of at most 0 codes that needed help at every corner, and the startup bench at any
+       code that missed.
+   * - 32
+     - The noise groups counted the mirror cascodes, the fold devices and the input devices as bias.
+       They counted attempt 3's source degeneration as bias too, so its resistor noise was hidden
+       there and the sources looked nearly silent.
+     - minor
+     - ``benches/noise_shares.py`` groups the noise by function. The mirror takes its cascodes and
+       degeneration, the sources take theirs, and the sinks, fold devices, input devices, output
+       stage, bias lines and filter resistors each have a group. The noise records are restated with
+       these groups.
+     - ``tests/test_noise_shares.py``. noise, tt, ``--schematic`` on commit 7379792: 385.121 uVrms,
+       with the mirror at 262, the sources 230.7, the sinks 111.8, the input devices 86.68, the bias
+       lines 36.66, the fold devices 1.37, the output stage 5.122 and the filter resistors 69.45
+       uVrms. Records 1 to 3 of ``signoff/records/noise_budget_*.txt`` give the baseline and both
+       attempts with these groups.
+   * - 33
+     - The ib boost's pull-down carries 0.98 to 2.27 uA against 4 uA from xtrip, so the boost ends at
+       25 to 57% of the final current, not near it as its comment says. A supply ramp with pd held
+       low starts with det high, so the boost fires during the ramp, and no bench covers that.
+     - minor
+     - The comment says what the boost does. A startup case ramps vdd from 0 in 10 us with pd low.
+     - Open. That startup case, with the peak and the 40 us rows.
