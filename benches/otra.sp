@@ -21,6 +21,8 @@ let phase1m = missing
 let phase5m = missing
 let phasebare = missing
 let phaseload = missing
+let outsupply = missing
+let zint = missing
 
 * output offsets
 op
@@ -93,6 +95,7 @@ ac lin 1 250e3 250e3
 let const.couplingp = 100*mag(v(inpint))
 let const.couplingn = 100*mag(v(innint))
 let const.couplingdiff = 100*mag(v(inpint) - v(innint))
+let const.outsupply = mag(v(outint))
 alter vsupplyint acmag = 0
 
 * p-path gain, integrator position
@@ -134,6 +137,8 @@ end
 * the fixture's light load and Cc alone (Rz1 shorted), and once as in the filter, with Rz1 and
 * 10 pF || 100 kOhm on the output. Their difference is the lag that the load leaves after Rz1's lead.
 alter iinjintn acmag = 1
+ac lin 1 250e3 250e3
+let const.zint = mag(v(outint) - v(vcm))
 alter rzshortint 1m
 ac lin 1 250e3 250e3
 let const.phasebare = cph(v(outint) - v(vcm))
@@ -145,8 +150,8 @@ let const.phaseload = cph(v(outint) - v(vcm))
 alter rnextint 1e12
 alter cnextint 1e-18
 alter iinjintn acmag = 0
-if (phasebare = missing) or (phaseload = missing)
-  echo "error: load lag not measured"
+if (phasebare = missing) or (phaseload = missing) or (zint = missing) or (outsupply = missing)
+  echo "error: load lag or integrator transresistance not measured"
   let const.failed = 1
 end
 
@@ -274,6 +279,12 @@ if failed = 0
   echo "supply_coupling_p_pct = $&couplingp"
   echo "supply_coupling_n_pct = $&couplingn"
   echo "supply_coupling_diff_pct = $&couplingdiff"
+
+* supply as an input current
+* The output's move per volt of vdd over the integrator's transresistance at 250 kHz is the current
+* that, injected into the n network, would move the output as much.
+  let supply_current = 1e9*outsupply/zint
+  echo "supply_input_current_na_per_v = $&supply_current"
 
 * p-path lag
 * The lag is taken at 250 kHz, where the phase of alpha (about 2 mrad for 1.5 ns) is well resolved.

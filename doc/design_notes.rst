@@ -42,6 +42,15 @@ Compensation pin
    in each position. In the integrators the Miller capacitor (2 pF) is counted as part of C1 and C2.
    In the summer it is 0.3 pF, and its lag in the A path is cancelled by the MIM capacitor Ca across Ra.
 
+Lead resistor on C1
+   OTRA 1's Miller capacitor Cc1 reaches ``comp1`` through Rz1, 7.5 kOhm of 1.41 um res_high_po, so
+   the part of C1 that it carries has a zero near 10 MHz. Its lead at 250 kHz cancels the lag that the
+   next stage's 10 pF || 100 kOhm load and the OTRA add at the narrow end of the bandwidth window,
+   where high R and C meet 85 C. Because Rz1 and Cc1 are both passives, the lead grows with the same
+   corner that narrows the band, and it is smallest at the wide end, where low R and C meet -40 C and
+   the band needs the lag. The cell keeps ``comp`` as its only compensation pin, and OTRA 2 and the
+   summer keep their capacitors on it.
+
 Input-resistance cancellation
    The conveyor's input resistance (5.5 to 7.0 kOhm over the corners, otra on the drawn cell, commit
    431bd2b) sits in series with every integrator input. Rather than lowering it with a local loop, which
@@ -77,7 +86,7 @@ Resistor widths
 Impedance levels
    The integrating capacitors are 12.3 pF each (eight 1.27 pF MIM units plus the 2 pF Miller
    capacitor). Rin is 100.1 kOhm (16 units) and R2 50.1 kOhm (8 units) of the bank's 6.26 kOhm unit. Ra
-   is 126.9 kOhm (24 units), Rq 556 kOhm (25 units), Rb and Rc 70.3 kOhm (13 units each) of 1.41 um
+   is 126.9 kOhm (24 units), Rq 567 kOhm (25 units), Rb and Rc 70.3 kOhm (13 units each) of 1.41 um
    res_high_po, all nominal at tt. The centre gain is 2.17 to 2.19 over the codes (ac, tt, commit
    6ef0cfd). Resistor bodies take 0.0088 mm2 and MIM 0.020 mm2.
 
@@ -478,10 +487,26 @@ Bandwidth at the crossings
 
    With revision 2 of the OTRA and 10 pF in parallel with 100 kOhm on vbp the misses grew: 33.4144% at
    ff_highrc_hot, where the bandwidth is 16.6464 kHz at code 15, against 27.4832% at ss_lowrc_cold
-   (31.8708 kHz at code 0), and 34.1156% at ss_cold and 85 C (ac, make test on commit 7665ea6). The
-   load sits inside OTRA 1's integrator and adds its lag at the narrow end. Because both rows met
-   their limit once (commit ad1825a), they are listed as regressions to mend, and the four earlier
-   records are kept as the history of commit 6ef0cfd, not as a claim that the row is out of reach.
+   (31.8708 kHz at code 0), and 34.1156% at ss_cold and 85 C (ac, make test on commit 7665ea6). With
+   that load the bandwidth had never met the row at the crossings. The load sits inside OTRA 1's
+   integrator and adds its lag at the narrow end.
+
+   An ideal resistor in series with Cc1 (``signoff/records/bw_lead_sweep.patch`` on commit 1b8e247, ac
+   with 0, 5 and 10 kOhm) showed that the narrow end needs the lead and the wide end does not. 10 kOhm
+   lifts the narrowest code from 16.6467 to 17.969 kHz at ff_highrc_hot and from 16.4714 to 18.0812 kHz
+   at ss_cold and 85 C, but also the widest from 31.8711 to 33.5973 kHz at ss_lowrc_cold and from
+   31.8616 to 34.5748 kHz at ff_hot and -40 C. The window's ends are set by the RC corner and
+   temperature far more than by the MOS corner, so the lead must grow with them. On a fit that is linear in the resistor,
+   taken on those runs, a res_high_po lead, which moves by about 1.42 from the low-RC cold end to the
+   high-RC hot end, just fits the window's ratio of 1.857 between the widest and the narrowest code. A
+   lead that follows 1/gm of the output stage moves about 1.3 over temperature and hardly with the RC
+   corner, and just misses it, so the triode NMOS biased from a replica of the output device that the
+   fifth review proposed was not built. The lead is Rz1, 7.5 kOhm of res_high_po, and the Rq unit is
+   2% longer to centre the band. The rows then hold with little room: 29.776% at
+   ff_highrc_hot, 28.0476% at ss_lowrc_cold, 29.9408% at ss_cold and 85 C and 29.9112% at ff_hot and
+   -40 C (ac, commit 60a659f). The narrowest code is code 15 at ss_cold and 85 C (17.5148 kHz), the
+   widest code 14 at ff_hot and -40 C (32.4778 kHz). OTRA 1's phase margin in the filter rises from
+   65.5617 degrees (make test, commit 7665ea6) to 95.6346 degrees at tt (stb, commit 60a659f).
 
 Release spread wider than its window
    The C times vdd ramp released between 1.98 and 2.94 us over process, MIM, supply and temperature (a grid

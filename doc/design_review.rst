@@ -330,8 +330,13 @@ it yet, and its last column names the run that will.
      - A nulling resistor in series with the compensation capacitor, made of a triode NMOS biased
        from a replica of the output device, about 7 to 8 kOhm, so that the lead tracks 1/gm of the
        output stage. Rq is then centred again.
-     - Open. A row otra_load_lag on the otra bench, the integrator position's lag with the load at
-       every corner, and bw_abs at the five corners.
+     - Rz1, 7.5 kOhm of res_high_po in series with Cc1 in the filter, in place of the triode NMOS,
+       because the window's ends follow the RC corner more than 1/gm of the output stage (design notes,
+       "Bandwidth at the crossings"); Rq 2% longer. Row otra_load_lag, the lag that the load leaves on
+       the integrator position after Rz1's lead: -1.4327, -0.4398 and 0.523183 ns at ss_cold, tt and
+       ff_hot (otra, commit 60a659f). bw_abs: 6.4668% tt, 24.3252% ss_cold, 18.544% ff_hot (the last
+       two from the bw_abs_crossing runs at their own temperature), 28.0476% ss_lowrc_cold, 29.776%
+       ff_highrc_hot, 29.9408% ss_cold at 85 C and 29.9112% ff_hot at -40 C (ac, commit 60a659f).
    * - 28
      - The passives spread 1/(Rq C1) by about 1.785 over corners and temperature against the 1.857
        of the window, which leaves about 4% for the passive code slope (2.0% with ideal OTRAs, commit
@@ -341,8 +346,10 @@ it yet, and its last column names the run that will.
      - blocking
      - The passive code slope removed, the lag made to track, and the mismatch spread halved by
        finding which excess phase moves it.
-     - Open. ``make share`` with ideal OTRAs at both RC-temperature ends, and the README's mismatch
-       spread with its run.
+     - Partly. The lead now grows with the RC corner, which the rows above meet. The passive code
+       slope was not removed and the mismatch spread was not halved; both are listed in
+       ``signoff/pending``. ``make share`` runs both RC-temperature ends and prints the ideal
+       bandwidth's flatness.
    * - 29
      - The sink bias starts last. ib, pcassink, pcas, xpnbiasc and nbias charge one after another,
        nbias starts near 0.8 us, and the outputs sit near the rails until about 2 us at 1.62 V, so the
