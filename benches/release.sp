@@ -21,11 +21,14 @@ set lvl = "$&vddc"
 alter vcode3 dc = $lvl
 
 * enable, then watch the bias lines
-* Each OTRA's current sources copy vdd - v(ib) of its bias line, so the bias has settled once the lines ib1, ib2 and
-* ib3 stay within 1% of current from their final voltages. Reading these nets alone holds for any device names and
-* finger counts inside the OTRA, drawn or not. The supply current would not serve, because the release of the
-* switches and the timer's own edge draw supply current and hide the settling in the total.
-save v(xdut.ready) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) i(vrefsupply)
+* Each OTRA's current sources copy vdd - v(ib) of its bias line, its input sinks copy nbias and its fold devices
+* take their gate from pcas, so the bias has settled once ib1, ib2 and ib3 and every OTRA's nbias and pcas stay
+* within 1% of current from their final voltages. Reading these nets alone holds for any device names and finger
+* counts inside the OTRA, drawn or not. The supply current would not serve, because the release of the switches
+* and the timer's own edge draw supply current and hide the settling in the total.
+save v(xdut.ready) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) i(vrefsupply) v(vcm)
+save v(xdut.xotra1.nbias) v(xdut.xotra2.nbias) v(xdut.xotra3.nbias)
+save v(xdut.xotra1.pcas) v(xdut.xotra2.pcas) v(xdut.xotra3.pcas)
 tran 5n 18u 0 10n
 let release = -1
 meas tran release when v(xdut.ready)=vddc/2 rise=1
@@ -41,18 +44,34 @@ if before < 0
 end
 
 * last time each bias line sat 1% from final
+* pcas sits a fixed drop below vcm, and the fixture's vcm settles over 100 us through 1 kOhm and 100 nF, so read
+* pcas from vcm. The fold current comes from the sources and the input devices, not from pcas, and its drop from
+* vcm moves by under 0.2 mV for 1% of bias current, less than its slow drift with vcm. Hold it instead to the band
+* of its OTRA's ib line, the gate swing that moves a PMOS source by 1%.
 let settle = 0
 let band = 1
 let measured = 0
-foreach line ib1 ib2 ib3
+let index = 0
+let ibband = vector(3)
+foreach line ib1 ib2 ib3 xotra1.nbias xotra2.nbias xotra3.nbias xotra1.pcas xotra2.pcas xotra3.pcas
+  let trace = v(xdut.{$line})
+  if index > 5
+    let trace = v(xdut.{$line}) - v(vcm)
+  end
   let final = -10
   let stepped = -10
-  meas tran final avg v(xdut.{$line}) from=10u to=12u
-  meas tran stepped avg v(xdut.{$line}) from=16u to=18u
+  meas tran final avg trace from=10u to=12u
+  meas tran stepped avg trace from=16u to=18u
   let last = -1
   if (final > -10) & (stepped > -10) & (refstep > 0.005)
     let onepct = abs(stepped - final)*0.01/refstep
-    let error = abs(v(xdut.{$line}) - final)/onepct
+    if index < 3
+      let ibband[index] = onepct
+    end
+    if index > 5
+      let onepct = ibband[index - 6]
+    end
+    let error = abs(trace - final)/onepct
     meas tran last when error=1 cross=last from=0 to=12u
     if onepct < band
       let band = onepct
@@ -60,12 +79,16 @@ foreach line ib1 ib2 ib3
   end
   if last > 0
     let measured = measured + 1
+    let line_us = last*1e6
+    let line_band_mv = onepct*1e3
+    echo "settle of $line: $&line_us us in a band of $&line_band_mv mV"
     if last > settle
       let settle = last
     end
   end
+  let index = index + 1
 end
-if (release > 0) & (measured = 3)
+if (release > 0) & (measured = 9)
   let release_us = release*1e6
   let settle_us = settle*1e6
   let margin_us = release_us - settle_us

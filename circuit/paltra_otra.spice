@@ -11,8 +11,25 @@ xnref gate gate vcm vcm sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58
 * sink bias
 xpnbias1 nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 2 fingers of 9.5, matches xpref
 xpnbias2 nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ finger
-xpnbiasc nbias pcas nbiastop vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds xpnbias at the small drop of xpref
+xpnbiasc nbias vss nbiastop vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate at vss so it conducts from enable, 45 mV drop in triode
 xnnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit of the input sinks, long for a low noise current
+
+* sink bias start-up feed
+* nbias charges about 1 pF of sink gates, which the 1 uA of xpnbias alone brings up in about 1 us after ib. A
+* replica sink, xsinkrep, watches the line: while it carries less than xsinkref, sinktrip stays high, sinkdone
+* low, and xsinkfeed feeds nbias from a copy of the sources. Once the replica wins, sinktrip falls, sinkdone rises
+* and opens both the feed and the reference, so the feed latches off and draws nothing awake. The reference is
+* a tenth of a unit because the latch turns tens of ns after the replica wins, while the feed carries nbias on.
+* A supply ramp with pd held low leaves the latch off, and nbias then charges from xpnbias alone.
+xsinkrep sinktrip nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one sink unit, carries the sink current
+xsinkref1 sinkref ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 fingers of 0.42, a tenth of a source unit, low for the latch delay
+xsinkref2 sinkref ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ finger
+xsinkarm sinktrip sinkdone sinkref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, opens the reference once latched
+xsinkdonep sinkdone sinktrip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, minimum logic
+xsinkdonen sinkdone sinktrip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, minimum logic
+xsinkfeed sinkfeed ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of a source unit at l=1, about 2 uA, raises nbias near 2.5 V/us
+xsinkfeedsw nbias sinkdone sinkfeed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, opens the feed once latched
+xsinkrearm sinktrip pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, rearms the feed in power-down
 
 * fold cascode bias
 * pstack sits one input-device gate-source voltage above vcm, as the common gate does, so the fold devices
@@ -147,9 +164,12 @@ xpout24 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=2 ad=4.408 as=4.408 pd=3
 
 * start-up boost
 * The ib line carries about 12 pF of PMOS gate, which 2 uA alone would slew from vdd in 6 us. A replica of the
-* sources, xtrip, watches the line itself: while it carries less than the weak pull-down's current, det stays
-* high and xboost pulls ib down; once the replica wins, trip rises, det falls and the pull-down turns off with
-* it, so the boost latches off near the final bias and draws nothing awake.
+* sources, xtrip, watches the line itself: while it carries less than the weak pull-down, det stays high and
+* xboost pulls ib down. Once the replica wins, trip rises, det falls and the pull-down turns off with it, so the
+* boost latches off and draws nothing awake. The pull-down is not referenced to the bias and carries 0.98 to
+* 2.27 uA over the corners against the 4 uA that xtrip gives at final bias, so the boost stops at 25 to 57% of
+* the final current and the bias block's 2 uA settle the rest of the line. A supply ramp with pd held low
+* starts with det high, so the boost also fires during the ramp.
 xtrip1 trip ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 source units, 4 uA at final bias
 xtrip2 trip ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
 xtrip3 trip ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit

@@ -240,6 +240,17 @@ def specs_nets(specs):
 # are linked in li, and the sink drains sit at the bottom so that inp and inn straps stay short.
 INTERNAL = {"tripmid1", "tripmid2"}
 
+# The sink feed's latch nets strap up to p band tracks over the block instead of taking n band tracks.
+UPPER = {"sinktrip", "sinkdone"}
+upper_drops = []
+
+
+def block_drop(band, xc, net, low, high):
+    if net in UPPER:
+        upper_drops.append((xc, net, low, high))
+    else:
+        band.drop(xc, net, low, high)
+
 
 def long_group(gate, w, l, columns):
     return {"g": gate, "w": w, "l": l, "columns": columns}
@@ -254,7 +265,7 @@ def block_nets(groups):
     for group in groups:
         nets.append(group["g"])
         nets += [net for column in group["columns"] for net in column if net not in INTERNAL]
-    return nets
+    return [net for net in nets if net not in UPPER]
 
 
 def long_block(band, left, groups):
@@ -280,7 +291,7 @@ def long_block(band, left, groups):
             for yc, net, strapped in ends_of_column:
                 contact(xc, yc, metal=strapped)
                 if strapped:
-                    band.drop(xc, net, yc - 0.145, yc + 0.145)
+                    block_drop(band, xc, net, yc - 0.145, yc + 0.145)
             if bottom_net == "vss":
                 rect("li", xc - 0.085, tap_y, xc + 0.085, bottom + SD / 2 + 0.17)
             ends.append((xc, bottom_net, top_net, top_y))
@@ -292,7 +303,7 @@ def long_block(band, left, groups):
         pad_x, pad_y = first - 0.4, gate_low + 0.25
         contact(pad_x, pad_y)
         square("npc", pad_x, pad_y, CUT + 0.2)
-        band.drop(pad_x, group["g"], pad_y - 0.145, pad_y + 0.145)
+        block_drop(band, pad_x, group["g"], pad_y - 0.145, pad_y + 0.145)
         centres.append((first + last) / 2)
         column_left = last + GROUP_GAP
 
@@ -309,7 +320,7 @@ def long_block(band, left, groups):
     band.drop(left + 0.35, "vss", tap_y - 0.17, tap_y + 0.17)
     band.widen(left, right)
     print(f"  long-gate block at x {left:.2f}: {len(ends)} columns, {height:.2f} um tall")
-    return right, centres, bottom + height
+    return right, centres, bottom + height, ends
 
 
 # Poly resistors
@@ -438,11 +449,13 @@ def input_band(y, deep_left):
 
 
 # Sinks about their diode
+# The feed's replica sink and its short inverter NMOS take the places of the two dummies, so the end sinks keep
+# a column beside them. The diode's vss end straps the sinks' vss ends to a p band track.
 SINK_GROUPS = [
-    long_group("vss", 0.5, 16, [("vss", "vss")]),
+    long_group("sinktrip", 0.42, 1, [("vss", "sinkdone")]),
     long_group("nbias", 0.5, 16, [(net, "vss") for net in
                                   "inp inn inp inn inp inn inn nbias inp inn inp inn inp inp inn".split()]),
-    long_group("vss", 0.5, 16, [("vss", "vss")]),
+    long_group("nbias", 0.5, 16, [("vss", "sinktrip")]),
     long_group("det", 0.42, 16, [("tripmid1", "trip"), ("tripmid1", "tripmid2"), ("vss", "tripmid2")]),
     long_group("ncas", 0.52, 16, [("vss", "nstack")]),
 ]
@@ -469,7 +482,7 @@ NMOS_RIGHT = [
 # PMOS bias and folds
 PMOS_LEFT = [
     fet("p", 8, 2, "pcassink vdd pstack vdd trip vdd trip vdd ncas", "ib"),
-    fet("p", 6, 1, "nbiastop nbias", "pcas"),
+    fet("p", 6, 1, "nbiastop nbias", "vss"),
     fet("p", 2, 1, "pstack pcas", "pcas"),
     fet("p", 1, 0.15, "ib vdd pcas | drainp vdd drainn", "pdb"),
 ]
@@ -478,6 +491,7 @@ PMOS_RIGHT = [
     fet("p", 4, 1, "drainp mirror drainp | drainn comp drainn comp drainn | drainp mirror drainp", "pcas"),
     fet("p", 4, 1, "vdd vdd", "vdd"),
     fet("p", 0.42, 1, "vdd det", "trip"),
+    fet("p", 0.42, 1, "vdd sinkdone", "sinktrip"),
 ]
 
 # Sources about their diode
@@ -497,6 +511,15 @@ OUTPUT_ROW = [
     fet("p", 15.2, 2, alternate("vdd", "out " * 6), "ib"),
 ]
 OUTPUT_AXIS = 1
+
+
+# Sink feed over the reference strip
+# The reference strip is shorter than the output fingers beside it. The feed's PMOS sit in the room above it,
+# between the strip's vdd straps, and share the output row's tap.
+FEED_GAPS = [
+    [fet("p", 0.42, 2, "sinkref vdd sinkref", "ib"), fet("p", 1, 0.15, "vdd sinktrip", "pdb")],
+    [fet("p", 4, 1, "vdd sinkfeed", "ib"), fet("p", 0.42, 0.5, "sinkref sinktrip | sinkfeed nbias", "sinkdone")],
+]
 
 
 def axis_offset(specs, index):
@@ -534,7 +557,10 @@ nmos_nets[shield:shield + 2] = ["inn", "vss", "inp"]
 nmos = Band(resistor_band.top, "n", [], max(spec["w"] for spec in NMOS_LEFT + NMOS_RIGHT), order=nmos_nets)
 block_left = axis - sink_offset
 nmos.segment(block_left - segment_width(NMOS_LEFT), NMOS_LEFT)
-block_right, centres, block_top = long_block(nmos, block_left, SINK_GROUPS)
+block_right, centres, block_top, block_ends = long_block(nmos, block_left, SINK_GROUPS)
+sink_diode_x, _, _, sink_diode_top = next(end for end in block_ends if end[1] == "nbias")
+square("mcon", sink_diode_x, sink_diode_top - SD / 2, CUT)
+upper_drops.append((sink_diode_x, "vss", sink_diode_top - SD / 2 - 0.145, sink_diode_top - SD / 2 + 0.145))
 nmos.segment(block_right, NMOS_RIGHT)
 bands.append(nmos)
 print(f"  n band at y {nmos.y:.2f}: x {nmos.left:.2f} to {nmos.right:.2f}, {nmos.top - nmos.y:.2f} um tall, "
@@ -548,6 +574,8 @@ pmos_left_end = pmos.segment(block_left - 0.3 - segment_width(PMOS_LEFT), PMOS_L
 pmos_right_left = block_right + 0.3
 pmos_right_end = pmos.segment(pmos_right_left, PMOS_RIGHT)
 bands.append(pmos)
+for xc, net, low, high in upper_drops:
+    pmos.drop(xc, net, low, high)
 print(f"  p band at y {pmos.y:.2f}: {pmos.top - pmos.y:.2f} um tall, {len(pmos.tracks)} tracks")
 
 # source and output rows
@@ -562,6 +590,25 @@ for name, specs, index in (("sources", SOURCE_ROW, SOURCE_AXIS), ("output", OUTP
     print(f"  p row {name} at y {band.y:.2f}: x {band.left:.2f} to {band.right:.2f}, "
           f"{band.top - band.y:.2f} um tall, {len(band.tracks)} tracks")
     row_y = band.top
+
+# feed PMOS above the reference strip
+reference = OUTPUT_ROW[OUTPUT_AXIS]
+reference_left = axis - diff_width(reference) / 2
+reference_nets = reference["pieces"][0]
+vdd_straps = [reference_left + SD / 2 + i * (SD + reference["l"])
+              for i, net in enumerate(reference_nets) if net == "vdd"]
+outputs_row = rows[-1]
+feed_specs = [spec for gap in FEED_GAPS for spec in gap]
+feed_nets = [net for net in specs_nets(feed_specs) if net not in ("vdd", BIAS_LINE)]
+feed = Band(outputs_row.y0 + reference["w"] + 0.3, "p", feed_nets, max(spec["w"] for spec in feed_specs))
+feed.tap_y = outputs_row.tap_y
+for gap, left_strap, right_strap in zip(FEED_GAPS, vdd_straps, vdd_straps[1:]):
+    right = feed.place(left_strap + 0.3, gap, "vdd")
+    assert right + 0.145 + 0.41 < right_strap, "feed strips overrun the gap between vdd straps"
+assert feed.tracks[-1][1] + 0.5 < outputs_row.tap_y - TAP_HEIGHT / 2
+bands.append(feed)
+print(f"  feed strips at y {feed.y:.2f}: {len(feed_specs)} strips, {len(feed.tracks)} tracks, "
+      f"gaps from x {vdd_straps[0]:.2f} to {vdd_straps[-1]:.2f}")
 
 # joined PMOS n-wells
 rect("nwell", pmos.left, pmos.y, pmos_left_end, rows[0].y + 0.1)
@@ -586,6 +633,11 @@ boost_x, boost_high, _ = nmos.bias[0]
 boost_y = boost_high - 0.145
 output_y = bias_bar(outputs, right=boost_x)
 source_y = bias_bar(sources)
+
+# feed gates straight down to the output bar, over the reference strip's gates
+for xc, _, is_sd in feed.bias:
+    assert not is_sd and min(abs(xc - strap) for strap in vdd_straps) > STRAP + 0.14
+    rect("met1", xc - STRAP / 2, output_y - 0.145, xc + STRAP / 2, feed.y0 - PAD_BELOW + 0.145)
 
 # diode to the output row
 diode_x, diode_high, _ = next(strap for strap in sources.bias if strap[2])
