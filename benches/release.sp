@@ -46,8 +46,8 @@ end
 * last time each bias line sat 1% from final
 * pcas sits a fixed drop below vcm, and the fixture's vcm settles over 100 us through 1 kOhm and 100 nF, so read
 * pcas from vcm. The fold current comes from the sources and the input devices, not from pcas, and its drop from
-* vcm moves by under 0.2 mV for 1% of bias current, less than its slow drift with vcm. Hold it instead to the band
-* of its OTRA's ib line, the gate swing that moves a PMOS source by 1%.
+* vcm moves by a fraction of a millivolt for 1% of bias current, less than its slow drift with vcm. Hold it
+* instead to the band of its OTRA's ib line, the gate swing that moves a PMOS source by 1%.
 let settle = 0
 let band = 1
 let measured = 0

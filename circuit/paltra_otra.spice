@@ -11,7 +11,7 @@ xnref gate gate vcm vcm sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58
 * sink bias
 xpnbias1 nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 2 fingers of 9.5, matches xpref
 xpnbias2 nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ finger
-xpnbiasc nbias vss nbiastop vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate at vss so it conducts from enable, 45 mV drop in triode
+xpnbiasc nbias vss nbiastop vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate at vss so it conducts from enable instead of waiting for pcas, in triode
 xnnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit of the input sinks, long for a low noise current
 
 * sink bias start-up feed
@@ -20,14 +20,15 @@ xnnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145
 * low, and xsinkfeed feeds nbias from a copy of the sources. Once the replica wins, sinktrip falls, sinkdone rises
 * and opens both the feed and the reference, so the feed latches off and draws nothing awake. The reference is
 * a tenth of a unit because the latch turns tens of ns after the replica wins, while the feed carries nbias on.
-* A supply ramp with pd held low leaves the latch off, and nbias then charges from xpnbias alone.
+* A supply ramp with pd held low starts the latch unarmed, but the reference pulls sinktrip up with the supply,
+* so the feed also runs during the ramp.
 xsinkrep sinktrip nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one sink unit, carries the sink current
 xsinkref1 sinkref ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 fingers of 0.42, a tenth of a source unit, low for the latch delay
 xsinkref2 sinkref ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ finger
 xsinkarm sinktrip sinkdone sinkref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, opens the reference once latched
 xsinkdonep sinkdone sinktrip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, minimum logic
 xsinkdonen sinkdone sinktrip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, minimum logic
-xsinkfeed sinkfeed ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of a source unit at l=1, about 2 uA, raises nbias near 2.5 V/us
+xsinkfeed sinkfeed ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of a source unit at l=1, short for a strong feed
 xsinkfeedsw nbias sinkdone sinkfeed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, opens the feed once latched
 xsinkrearm sinktrip pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, rearms the feed in power-down
 

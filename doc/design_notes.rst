@@ -523,6 +523,23 @@ Release before the revised bias settles
    against 2.03783 us at tt_high), so the feed alone may still leave ss_low short once drawn. Its
    start-up peak, its sleep current, its other corners and its area were not run.
 
+   The cell now starts the sink bias with ``ib``. ``xpnbiasc`` takes its gate from vss instead of
+   ``pcas``, so it conducts from enable and sits in triode. A replica sink latched on the pattern of the
+   ``ib`` boost feeds ``nbias`` from a copy of the sources until the replica carries more than a tenth of
+   a source unit, and then opens the feed and its own reference, so it draws nothing awake. The release
+   bench now watches ``nbias`` and ``pcas`` of every OTRA as well as ``ib1`` to ``ib3``. It reads ``pcas``
+   from vcm and holds it to the band of its OTRA's ``ib`` line, because ``pcas`` sets no current and its
+   drop from vcm moves by a fraction of a millivolt for 1% of bias current. The row is still missed: -0.291844 us at ss_low, 27 C and
+   1.62 V, with 42 of 81 combinations outside, and ``release_by_2u6`` holds with 0.199927 us at ss_high,
+   85 C and 1.62 V (``make release``, commit fa100ac). OTRA 2's ``nbias`` is the last line to settle in 78
+   of the 81 combinations and ``ib2`` in the other 3. In a copy of the release deck with the latch nodes
+   saved, the latch turns tens of ns after the replica wins while the feed still charges the line, later
+   on the drawn cell than on the schematic, so ``nbias`` lands away from its final level by an amount that
+   moves with process and temperature and then settles at the rate of its diode. ``ib2`` itself settles
+   as late as 1.93274 us (ss_high, 85 C, 1.62 V, same run), because the OTRA outputs still swing to the
+   rails at wake, so the row also needs the outputs held near vcm while the bias comes up. The cell draws
+   79.378 uA at ff_hot and is 4850.9 um2 (``signoff run signoff/otra.toml``, commit fa100ac).
+
 Supply current ringing
    The trapezoidal method alternated the supply current by about 41 uA peak to peak from one time step to
    the next around the release (startup, ss_lowrc_cold, commit 2db84e7). Every bench that measures a
