@@ -58,7 +58,7 @@ pictures: layout
 	$(LAYOUT_PYTHON) doc/layout_png.py
 
 # main job
-AC_FIGURES := $(foreach code,$(CODES),f0_code$(code)_khz bw_code$(code)_khz) best_code f0_trim_err_pct
+AC_FIGURES := $(foreach code,$(CODES),f0_code$(code)_khz bw_code$(code)_khz) best_code f0_trim_err_pct op_help_codes
 THD_FIGURES := thd_db vout_min_v vout_max_v f_test_khz
 
 sim: check-kit layout

@@ -12,6 +12,7 @@ rpd pdsrc pd 1k
 
 .control
 * figures
+echo "op_help_codes = $&ophelp"
 if failed = 0
   let steps = vector(15)
   let monotonic = 1

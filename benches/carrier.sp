@@ -28,6 +28,10 @@ if failed = 0
   alter vcode3 dc = $b3*$lvl
   alter @vpd[pwl] = [ 0 $lvl 10n 0 ]
   tran 10n 100u 0 10n
+  if v(opprobe)[0] < 0.999999
+    echo "note: the operating point of the transient at code $&best needed ngspice's transient fallback"
+    let const.ophelp = const.ophelp + 1
+  end
   linearize v(vbp)
   let n = length(time)
 
@@ -55,5 +59,7 @@ if failed = 0
 else
   echo "error: carrier bench found no trimmed code, no figures printed"
 end
+let ophelpcount = const.ophelp
+echo "op_help_codes = $&ophelpcount"
 .endc
 .end

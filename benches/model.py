@@ -148,7 +148,9 @@ def build_filter(units, bank_nominal, amplifiers, temperature):
 
 def transistor_responses(folder, header, netlist):
     print("model: filter ac at 16 codes on transistors", flush=True)
-    run_deck("filter.sp", "filter", folder, header, netlist)
+    output = run_deck("filter.sp", "filter", folder, header, netlist)
+    help_codes = measure.read_figures(output, ["op_help_codes"])["op_help_codes"]
+    print(f"op_help_codes = {help_codes:.6g}")
     responses = []
     for code in CODES:
         path = folder / f"response_code{code}.txt"

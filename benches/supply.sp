@@ -26,6 +26,11 @@ if failed = 0
   alter vcode2 dc = $b2*$lvl
   alter vcode3 dc = $b3*$lvl
 
+* settle the trimmed code as the sweep did
+  if ophelped[best] = 1
+    optran 0 0 0 1u 2m 0
+  end
+
 * move the ac drive from the input to the supply
   alter vsig acmag = 0
   alter vsupply acmag = 1
@@ -55,5 +60,7 @@ if failed = 0
 else
   echo "error: supply bench found no trimmed code, no figures printed"
 end
+let ophelpcount = const.ophelp
+echo "op_help_codes = $&ophelpcount"
 .endc
 .end

@@ -30,6 +30,10 @@ if failed = 0
   alter vcode3 dc = $lvl
   alter @vsig[sin] = [ 0 $as $fs ]
   tran $ts $t1 $t0 $ts
+  if v(opprobe)[0] < 0.999999
+    echo "note: the operating point of the transient at code 15 needed ngspice's transient fallback"
+    let const.ophelp = const.ophelp + 1
+  end
 
 * swing of every OTRA output over the window
   let vlow = vecmin(v(vbp))
@@ -68,5 +72,7 @@ if failed = 0
 else
   echo "error: thd bench found no f0, no figures printed"
 end
+let ophelpcount = const.ophelp
+echo "op_help_codes = $&ophelpcount"
 .endc
 .end

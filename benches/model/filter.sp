@@ -15,4 +15,8 @@ rpd pdsrc pd 1k
 set responses
 .endc
 .include $ROOT/benches/code_sweep.spice
+
+.control
+echo "op_help_codes = $&ophelp"
+.endc
 .end
