@@ -11,7 +11,9 @@
 .param steer25={vdd/2} steer26={vdd/2} steer27={vdd/2} steer28={vdd/2} steer29={vdd/2} steer30={vdd/2} steer31={vdd/2} steer32={vdd/2}
 .param steer33={vdd/2} steer34={vdd/2} steer35={vdd/2} steer36={vdd/2} steer37={vdd/2} steer38={vdd/2} steer39={vdd/2} steer40={vdd/2}
 .param steer41={vdd/2} steer42={vdd/2} steer43={vdd/2} steer44={vdd/2} steer45={vdd/2} steer46={vdd/2} steer47={vdd/2} steer48={vdd/2}
-.param steer49={vdd/2} steer50={vdd/2} steer51={vdd/2} steer52={vdd/2} steer53={vdd/2} steer54={vdd/2} steer55={vdd/2}
+.param steer49={vdd/2} steer50={vdd/2} steer51={vdd/2} steer52={vdd/2} steer53={vdd/2} steer54={vdd/2} steer55={vdd/2} steer56={vdd/2}
+.param steer57={vdd/2} steer58={vdd/2} steer59={vdd/2} steer60={vdd/2} steer61={vdd/2} steer62={vdd/2} steer63={vdd/2} steer64={vdd/2}
+.param steer65={vdd/2} steer66={vdd/2} steer67={vdd/2}
 .nodeset v(vcm)={steer1} v(vbp)={steer2} v(vlp)={steer3} v(xdut.vsum)={steer4}
 .nodeset v(xdut.comp1)={steer5} v(xdut.comp2)={steer6} v(xdut.comp3)={steer7} v(xdut.ready)={steer8}
 .nodeset v(xdut.readyb)={steer9} v(xdut.xbias.det)={steer10} v(xdut.xbias.done)={steer11} v(xdut.xbias.ramp)={steer12}
@@ -19,13 +21,16 @@
 .nodeset v(xdut.xotra1.det)={steer17} v(xdut.xotra1.trip)={steer18} v(xdut.xotra1.nbias)={steer19} v(xdut.xotra1.nbiastop)={steer20}
 .nodeset v(xdut.xotra1.pcas)={steer21} v(xdut.xotra1.pcassink)={steer22} v(xdut.xotra1.pstack)={steer23} v(xdut.xotra1.gate)={steer24}
 .nodeset v(xdut.xotra1.ncas)={steer25} v(xdut.xotra1.nstack)={steer26} v(xdut.xotra1.mirror)={steer27} v(xdut.xotra1.drainp)={steer28}
-.nodeset v(xdut.xotra1.drainn)={steer29} v(xdut.xotra2.det)={steer30} v(xdut.xotra2.trip)={steer31} v(xdut.xotra2.nbias)={steer32}
-.nodeset v(xdut.xotra2.nbiastop)={steer33} v(xdut.xotra2.pcas)={steer34} v(xdut.xotra2.pcassink)={steer35} v(xdut.xotra2.pstack)={steer36}
-.nodeset v(xdut.xotra2.gate)={steer37} v(xdut.xotra2.ncas)={steer38} v(xdut.xotra2.nstack)={steer39} v(xdut.xotra2.mirror)={steer40}
-.nodeset v(xdut.xotra2.drainp)={steer41} v(xdut.xotra2.drainn)={steer42} v(xdut.xotra3.det)={steer43} v(xdut.xotra3.trip)={steer44}
-.nodeset v(xdut.xotra3.nbias)={steer45} v(xdut.xotra3.nbiastop)={steer46} v(xdut.xotra3.pcas)={steer47} v(xdut.xotra3.pcassink)={steer48}
-.nodeset v(xdut.xotra3.pstack)={steer49} v(xdut.xotra3.gate)={steer50} v(xdut.xotra3.ncas)={steer51} v(xdut.xotra3.nstack)={steer52}
-.nodeset v(xdut.xotra3.mirror)={steer53} v(xdut.xotra3.drainp)={steer54} v(xdut.xotra3.drainn)={steer55}
+.nodeset v(xdut.xotra1.drainn)={steer29} v(xdut.xotra1.sinktrip)={steer30} v(xdut.xotra1.sinkdone)={steer31} v(xdut.xotra1.sinkref)={steer32}
+.nodeset v(xdut.xotra1.sinkfeed)={steer33} v(xdut.xotra2.det)={steer34} v(xdut.xotra2.trip)={steer35} v(xdut.xotra2.nbias)={steer36}
+.nodeset v(xdut.xotra2.nbiastop)={steer37} v(xdut.xotra2.pcas)={steer38} v(xdut.xotra2.pcassink)={steer39} v(xdut.xotra2.pstack)={steer40}
+.nodeset v(xdut.xotra2.gate)={steer41} v(xdut.xotra2.ncas)={steer42} v(xdut.xotra2.nstack)={steer43} v(xdut.xotra2.mirror)={steer44}
+.nodeset v(xdut.xotra2.drainp)={steer45} v(xdut.xotra2.drainn)={steer46} v(xdut.xotra2.sinktrip)={steer47} v(xdut.xotra2.sinkdone)={steer48}
+.nodeset v(xdut.xotra2.sinkref)={steer49} v(xdut.xotra2.sinkfeed)={steer50} v(xdut.xotra3.det)={steer51} v(xdut.xotra3.trip)={steer52}
+.nodeset v(xdut.xotra3.nbias)={steer53} v(xdut.xotra3.nbiastop)={steer54} v(xdut.xotra3.pcas)={steer55} v(xdut.xotra3.pcassink)={steer56}
+.nodeset v(xdut.xotra3.pstack)={steer57} v(xdut.xotra3.gate)={steer58} v(xdut.xotra3.ncas)={steer59} v(xdut.xotra3.nstack)={steer60}
+.nodeset v(xdut.xotra3.mirror)={steer61} v(xdut.xotra3.drainp)={steer62} v(xdut.xotra3.drainn)={steer63} v(xdut.xotra3.sinktrip)={steer64}
+.nodeset v(xdut.xotra3.sinkdone)={steer65} v(xdut.xotra3.sinkref)={steer66} v(xdut.xotra3.sinkfeed)={steer67}
 
 * transient fallback probe
 * A DC solve puts opprobe at exactly 1 V. ngspice's transient fallback starts it where source stepping gave up
@@ -64,7 +69,8 @@ foreach node vcm vbp vlp xdut.vsum xdut.comp1 xdut.comp2 xdut.comp3 xdut.ready
   alterparam steer{$index} = $&value
 end
 foreach otra xotra1 xotra2 xotra3
-  foreach net det trip nbias nbiastop pcas pcassink pstack gate ncas nstack mirror drainp drainn
+  foreach net det trip nbias nbiastop pcas pcassink pstack gate ncas nstack mirror drainp drainn sinktrip sinkdone
++ sinkref sinkfeed
     let steer = steer + 1
     let value = v(xdut.{$otra}.{$net})[last]
     set index = "$&steer"

@@ -86,7 +86,7 @@ Resistor widths
 Impedance levels
    The integrating capacitors are 12.3 pF each (eight 1.27 pF MIM units plus the 2 pF Miller
    capacitor). Rin is 100.1 kOhm (16 units) and R2 50.1 kOhm (8 units) of the bank's 6.26 kOhm unit. Ra
-   is 126.9 kOhm (24 units), Rq 567 kOhm (25 units), Rb and Rc 70.3 kOhm (13 units each) of 1.41 um
+   is 126.9 kOhm (24 units), Rq 566 kOhm (25 units), Rb and Rc 70.3 kOhm (13 units each) of 1.41 um
    res_high_po, all nominal at tt. The centre gain is 2.17 to 2.19 over the codes (ac, tt, commit
    6ef0cfd). Resistor bodies take 0.0088 mm2 and MIM 0.020 mm2.
 
@@ -659,9 +659,15 @@ Operating point lost at some codes
    ngspice went on with a warning only, and the ac ran on a state with vcm half discharged, which gave
    a 7.69% step and a bandwidth 18.47% off its code-8 value (ac, ff_hot, schematic OTRA, commit
    efc6566). Revision 1 fails the same way at other codes once the gmin steps change, so the circuit's
-   Newton solve is only just found there. The code sweep now checks vcm and both outputs after each
-   operating point and, when they are off, solves again with a 10 GOhm and then a 1 GOhm shunt on
-   every node. A code whose operating point is still off stops the bench with an error.
+   Newton solve is only just found there. The sweep then solved again with a 10 GOhm and a 1 GOhm
+   shunt on every node, but ngspice keeps ``option rshunt`` for every later analysis of the deck and
+   cannot take it off again, so one missed code left the shunt on for the rest (carrier at ff_hot,
+   code 6, and ac at tt, sample 24, make test on commit 1b8e247). The sweep now uses no shunt. A 2 ms
+   transient from power-on at code 0 settles vcm and the band, and every operating point starts from
+   nodesets taken from it on the start-up latches, the bias lines and the OTRA nodes. A probe of 1 V
+   through 1 MOhm into 1 F marks a point that only ngspice's transient fallback found, and such a code
+   is solved again by a 2 ms transient from power-on and counted. The benches print the count as
+   ``op_help_codes``, and rows hold it at 0.
 
 Supply ripple through the drawn ib line
    The first drawn revision-2 cell met the supply row on the schematic at ff_highrc_hot (-32.2644 dB,

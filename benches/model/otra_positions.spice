@@ -27,7 +27,7 @@ xc1bpe netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1bpf netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1bpg netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1bph netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-rqbp outbp netnbp 567k noisy=0 $ Rq
+rqbp outbp netnbp 566k noisy=0 $ Rq
 rbbp netnbp vcm 70.3k noisy=0 $ Rb from vlp
 xcmosbpa 0 netnbp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 accumulated PMOS units, as in the filter
 xcmosbpb 0 netnbp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -62,7 +62,7 @@ xc2lpf netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2lpg netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2lph netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * DC feedback that holds the input offset current, as Rq does for OTRA 1
-rdclp outlp netnlp 567k noisy=0
+rdclp outlp netnlp 566k noisy=0
 rx2lp netnlp vcm 70.3k noisy=0 $ Rx2
 xcmoslpa 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 11 accumulated PMOS units, as in the filter
 xcmoslpb 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
