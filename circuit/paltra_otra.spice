@@ -11,7 +11,7 @@ xnref gate gate vcm vcm sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58
 * sink bias
 xpnbias1 nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 2 fingers of 9.5, matches xpref
 xpnbias2 nbiastop ib vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ finger
-xpnbiasc nbias vss nbiastop vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate at vss so it conducts from enable instead of waiting for pcas, in triode
+xpnbiasc nbias pcas nbiastop vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds xpnbias at the small drop of xpref
 xnnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit of the input sinks, long for a low noise current
 
 * sink bias start-up feed

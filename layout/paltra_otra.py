@@ -482,7 +482,7 @@ NMOS_RIGHT = [
 # PMOS bias and folds
 PMOS_LEFT = [
     fet("p", 8, 2, "pcassink vdd pstack vdd trip vdd trip vdd ncas", "ib"),
-    fet("p", 6, 1, "nbiastop nbias", "vss"),
+    fet("p", 6, 1, "nbiastop nbias", "pcas"),
     fet("p", 2, 1, "pstack pcas", "pcas"),
     fet("p", 1, 0.15, "ib vdd pcas | drainp vdd drainn", "pdb"),
 ]
@@ -568,6 +568,7 @@ print(f"  n band at y {nmos.y:.2f}: x {nmos.left:.2f} to {nmos.right:.2f}, {nmos
 
 # PMOS band over NMOS
 pmos_nets = specs_nets(PMOS_LEFT) + specs_nets(PMOS_RIGHT)
+pmos_nets += [net for _, net, _, _ in upper_drops if net not in pmos_nets]
 pmos = Band(nmos.top + 0.3, "p", [net for net in pmos_nets if net != BIAS_LINE],
             max(spec["w"] for spec in PMOS_LEFT + PMOS_RIGHT))
 pmos_left_end = pmos.segment(block_left - 0.3 - segment_width(PMOS_LEFT), PMOS_LEFT)
