@@ -27,11 +27,11 @@ NOISE_CODE = 8
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\nset numdgt=10\n"
 
 # resistor units (width, length) and the strings made of them
-UNITS = {"069": (0.69, 12.15), "141a": (1.41, 21.72), "141b": (1.41, 22.24), "141q": (1.41, 96.93)}
+UNITS = {"069": (0.69, 12.15), "141a": (1.41, 21.72), "141b": (1.41, 22.24), "141q": (1.41, 97.01)}
 STRINGS = {"rin": ("069", 16), "r2": ("069", 8), "ra": ("141a", 24), "rq": ("141q", 25),
            "rb": ("141b", 13), "rc": ("141b", 13), "rx1": ("141b", 23), "rx2": ("141b", 13)}
 # head split: a second length of each width
-HEAD_PAIRS = {"069": ("069", "069long", 12.15, 24.3), "141": ("141a", "141q", 21.72, 96.93)}
+HEAD_PAIRS = {"069": ("069", "069long", 12.15, 24.3), "141": ("141a", "141q", 21.72, 97.01)}
 
 # MIM units (side in um) in each capacitor, and the accumulated PMOS units
 CAPACITORS = {"c1": {"25": 8}, "c2": {"25": 8}, "ca": {"81": 1}, "cx1": {"25": 6, "781": 1},

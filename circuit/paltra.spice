@@ -117,31 +117,31 @@ xcmos1c vss n1 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 
 xrz1 comp1 zero1 vss sky130_fd_pr__res_high_po w=1.41 l=31.31 $ Rz1 7.5k, sets the lead at the RC-temperature ends
 xcc1a zero1 vbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 2 pF, Miller, part of C1
 xcc1b zero1 vbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 half
-xrq1 n1 rq1 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ Rq 25 units, 566k, sets BW midway between the high-RC hot and low-RC cold ends
-xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq5 rq4 rq5 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq6 rq5 rq6 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq7 rq6 rq7 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq8 rq7 rq8 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq9 rq8 rq9 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq10 rq9 rq10 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq11 rq10 rq11 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq12 rq11 rq12 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq13 rq12 rq13 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq14 rq13 rq14 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq15 rq14 rq15 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq16 rq15 rq16 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq17 rq16 rq17 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq18 rq17 rq18 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq19 rq18 rq19 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq20 rq19 rq20 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq21 rq20 rq21 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq22 rq21 rq22 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq23 rq22 rq23 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq24 rq23 rq24 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
-xrq25 rq24 fb1 vss sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit
+xrq1 n1 rq1 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ Rq 25 units, 566k, sets BW midway between the high-RC hot and low-RC cold ends
+xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq5 rq4 rq5 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq6 rq5 rq6 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq7 rq6 rq7 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq8 rq7 rq8 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq9 rq8 rq9 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq10 rq9 rq10 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq11 rq10 rq11 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq12 rq11 rq12 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq13 rq12 rq13 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq14 rq13 rq14 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq15 rq14 rq15 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq16 rq15 rq16 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq17 rq16 rq17 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq18 rq17 rq18 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq19 rq18 rq19 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq20 rq19 rq20 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq21 rq20 rq21 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq22 rq21 rq22 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq23 rq22 rq23 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq24 rq23 rq24 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq25 rq24 fb1 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
 xrb1 vlp rb1 vss sky130_fd_pr__res_high_po w=1.41 l=22.24 $ Rb 13 units, 70.3k, base f0 with Rc
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=22.24 $ unit
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=22.24 $ unit

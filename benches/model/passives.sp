@@ -17,7 +17,7 @@ vr141b r141btop mid dc 0 ac 1
 xr141b r141btop r141bend 0 sky130_fd_pr__res_high_po w=1.41 l=22.24 $ unit of Rb, Rc, Rx1 and Rx2
 vs141b r141bend mid 0
 vr141q r141qtop mid dc 0 ac 1
-xr141q r141qtop r141qend 0 sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit of Rq
+xr141q r141qtop r141qend 0 sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit of Rq
 vs141q r141qend mid 0
 
 * resistor bodies, both ends driven
@@ -28,7 +28,7 @@ xb141a b141a b141a 0 sky130_fd_pr__res_high_po w=1.41 l=21.72 $ unit of Ra
 vb141b b141b mid dc 0 ac 1
 xb141b b141b b141b 0 sky130_fd_pr__res_high_po w=1.41 l=22.24 $ unit of Rb, Rc, Rx1 and Rx2
 vb141q b141q mid dc 0 ac 1
-xb141q b141q b141q 0 sky130_fd_pr__res_high_po w=1.41 l=96.93 $ unit of Rq
+xb141q b141q b141q 0 sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit of Rq
 
 * MIM units, top plate driven
 vc25 c25 mid dc 0 ac 1
