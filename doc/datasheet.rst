@@ -198,7 +198,7 @@ internal ``ready`` (startup, tt, make test on commit 7665ea6). The dotted lines 
 
 .. image:: paltra_startup.png
 
-The drawn OTRA, 77.67 by 62.52 um, with its common-centroid input stage in isolated p-wells at the
+The drawn OTRA, 77.59 by 62.52 um, with its common-centroid input stage in isolated p-wells at the
 bottom and the output source at the top (``make pictures``).
 
 .. image:: paltra_otra_layout.png

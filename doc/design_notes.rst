@@ -194,8 +194,9 @@ Drawn OTRA
 ----------
 
 ``layout/paltra_otra.py`` draws the OTRA with klayout.db into ``build/gds/paltra_otra.gds`` (``make
-layout``). Revision 2 is 77.67 by 62.52 um (4856 um2, printed by ``make layout`` and by ``signoff run
-signoff/otra.toml``, commit 7665ea6), so three cells take 0.0146 mm2 against the 0.015 mm2 budget.
+layout``). Revision 2 with the sink-bias latch is 77.59 by 62.52 um (4851 um2, printed by ``make
+layout``, commit 856caa3), so three cells take 0.0146 mm2 against the 0.015 mm2 budget. Before the
+latch it was 77.67 by 62.52 um (4856 um2, commit 7665ea6).
 Revision 1 was 9336 um2, a third of it routing channels and a met3 spine beside the rows. In
 revision 2 the met2 tracks of each band run over its own devices and the met3 columns sit over the
 cell at the matching axis. The gate line ``ib`` has no track or column of its own. A met1 bar runs
@@ -266,6 +267,14 @@ bandwidth is inside 0.24% over process but moves by up to 2.0% with temperature,
 code 15, which is the code slope that keeps the crossings 0.1 to 0.24% over the bandwidth row. On the
 first cut the same run gave 0.43% for f0 and 0.82% for the bandwidth (``make share``, commit d0204a7),
 where the bandwidth was not flat over the codes at any temperature.
+
+``make share`` also runs tt with low R and C at -40 C and with high R and C at 85 C, the two
+RC-temperature ends, and prints how far the ideal OTRA's bandwidth departs from its mean over the
+codes. With Rz1 in the filter the OTRAs' bandwidth share at codes 0, 8 and 15 is 0.9980, 0.9979 and
+0.9845 at the cold end and 0.9882, 0.9790 and 0.9555 at the hot end, and the ideal bandwidth departs
+from its mean by up to 4.080% and 4.145% (``make share``, commit 60a659f). The ideal OTRA sees Rz1's
+lead too, which rises with code to cancel the transistor OTRAs' lag, so that slope is no longer the
+passives' alone.
 
 Model of errors and noise
 -------------------------
@@ -496,17 +505,20 @@ Bandwidth at the crossings
    lifts the narrowest code from 16.6467 to 17.969 kHz at ff_highrc_hot and from 16.4714 to 18.0812 kHz
    at ss_cold and 85 C, but also the widest from 31.8711 to 33.5973 kHz at ss_lowrc_cold and from
    31.8616 to 34.5748 kHz at ff_hot and -40 C. The window's ends are set by the RC corner and
-   temperature far more than by the MOS corner, so the lead must grow with them. On a fit that is linear in the resistor,
-   taken on those runs, a res_high_po lead, which moves by about 1.42 from the low-RC cold end to the
-   high-RC hot end, just fits the window's ratio of 1.857 between the widest and the narrowest code. A
+   temperature far more than by the MOS corner, so the lead must grow with them. On a fit that is
+   linear in the resistor, taken on those runs, a res_high_po lead, which moves by about 1.42 from the
+   low-RC cold end to the high-RC hot end, just fits the window's ratio of 1.857 between the widest
+   and the narrowest code. A
    lead that follows 1/gm of the output stage moves about 1.3 over temperature and hardly with the RC
    corner, and just misses it, so the triode NMOS biased from a replica of the output device that the
    fifth review proposed was not built. The lead is Rz1, 7.5 kOhm of res_high_po, and the Rq unit is
-   2% longer to centre the band. The rows then hold with little room: 29.776% at
-   ff_highrc_hot, 28.0476% at ss_lowrc_cold, 29.9408% at ss_cold and 85 C and 29.9112% at ff_hot and
-   -40 C (ac, commit 60a659f). The narrowest code is code 15 at ss_cold and 85 C (17.5148 kHz), the
-   widest code 14 at ff_hot and -40 C (32.4778 kHz). OTRA 1's phase margin in the filter rises from
-   65.5617 degrees (make test, commit 7665ea6) to 95.6346 degrees at tt (stb, commit 60a659f).
+   1.9% longer (97.01 um) to centre the band. The rows then hold with little room: 29.6672% at
+   ff_highrc_hot, 28.2132% at ss_lowrc_cold, 29.9196% at ss_cold and 85 C and 29.874% at ff_hot and
+   -40 C (ac, commit d19b599). The narrowest code is code 15 at ss_cold and 85 C (17.5201 kHz), the
+   widest code 14 at ff_hot and -40 C (32.4685 kHz). The first cut, with the Rq unit 2% longer and
+   the cell before the sink-bias latch, gave 29.776%, 28.0476%, 29.9408% and 29.9112% (ac, commit
+   60a659f). Each change to the cell since has moved the band by a fraction of a percent, and the Rq
+   unit was set again after each.
 
 Release spread wider than its window
    The C times vdd ramp released between 1.98 and 2.94 us over process, MIM, supply and temperature (a grid
@@ -548,22 +560,30 @@ Release before the revised bias settles
    against 2.03783 us at tt_high), so the feed alone may still leave ss_low short once drawn. Its
    start-up peak, its sleep current, its other corners and its area were not run.
 
-   The cell now starts the sink bias with ``ib``. ``xpnbiasc`` takes its gate from vss instead of
-   ``pcas``, so it conducts from enable and sits in triode. A replica sink latched on the pattern of the
-   ``ib`` boost feeds ``nbias`` from a copy of the sources until the replica carries more than a tenth of
-   a source unit, and then opens the feed and its own reference, so it draws nothing awake. The release
-   bench now watches ``nbias`` and ``pcas`` of every OTRA as well as ``ib1`` to ``ib3``. It reads ``pcas``
-   from vcm and holds it to the band of its OTRA's ``ib`` line, because ``pcas`` sets no current and its
-   drop from vcm moves by a fraction of a millivolt for 1% of bias current. The row is still missed: -0.291844 us at ss_low, 27 C and
-   1.62 V, with 42 of 81 combinations outside, and ``release_by_2u6`` holds with 0.199927 us at ss_high,
-   85 C and 1.62 V (``make release``, commit fa100ac). OTRA 2's ``nbias`` is the last line to settle in 78
-   of the 81 combinations and ``ib2`` in the other 3. In a copy of the release deck with the latch nodes
-   saved, the latch turns tens of ns after the replica wins while the feed still charges the line, later
-   on the drawn cell than on the schematic, so ``nbias`` lands away from its final level by an amount that
-   moves with process and temperature and then settles at the rate of its diode. ``ib2`` itself settles
-   as late as 1.93274 us (ss_high, 85 C, 1.62 V, same run), because the OTRA outputs still swing to the
-   rails at wake, so the row also needs the outputs held near vcm while the bias comes up. The cell draws
-   79.378 uA at ff_hot and is 4850.9 um2 (``signoff run signoff/otra.toml``, commit fa100ac).
+   The cell now starts the sink bias with ``ib``. A replica sink latched on the pattern of the ``ib``
+   boost feeds ``nbias`` from a copy of the sources until the replica carries more than a tenth of a
+   source unit, and then opens the feed and its own reference, so it draws nothing awake. The release
+   bench now watches ``nbias`` and ``pcas`` of every OTRA as well as ``ib1`` to ``ib3``. It reads
+   ``pcas`` from vcm and holds it to the band of its OTRA's ``ib`` line, because ``pcas`` sets no
+   current and its drop from vcm moves by a fraction of a millivolt for 1% of bias current. The row
+   is still missed: -0.392 us at ss_low, 27 C and 1.62 V, with 55 of 81 combinations outside, and
+   ``release_by_2u6`` holds with 0.201895 us at ss_high, 85 C and 1.62 V (``make release``, commit
+   37af287). OTRA 2's ``nbias`` is the last line to settle in all 81. With ``xpnbiasc``'s gate on vss,
+   so that it conducted from enable, the same bench gave -0.291844 us and 42 of 81 (``make release``,
+   commit fa100ac), but that broke the headroom row (see below). In a copy of the release deck with the
+   latch nodes saved, the latch turns tens of ns after the replica wins while the feed still charges
+   the line, later on the drawn cell than on the schematic, so ``nbias`` lands away from its final
+   level by an amount that moves with process and temperature and then settles at the rate of its
+   diode. ``ib2`` settles as late as 1.93274 us (ss_high, 85 C, 1.62 V, commit fa100ac), because the
+   OTRA outputs still swing to the rails at wake, so the row also needs the outputs held near vcm
+   while the bias comes up.
+
+Sink cascode gate at enable
+   With its gate on vss, ``xpnbiasc`` conducted from enable but sat in triode, and the headroom row
+   failed: -81.7079 mV at ff_hot against 50 mV, 3 of 5 corners outside (``make test`` on commit
+   856caa3). A trial with its gate on the sink diode ``pcassink``, which ``ib`` sets at enable, pushed
+   ``xpnbias`` into triode at ss_cold instead, and was not kept. The gate is back on ``pcas``, where the row holds with 78.0653 mV at ff_hot (otra_dc, commit
+   37af287), and the latched feed alone starts ``nbias``.
 
 Supply current ringing
    The trapezoidal method alternated the supply current by about 41 uA peak to peak from one time step to

@@ -332,11 +332,11 @@ it yet, and its last column names the run that will.
        output stage. Rq is then centred again.
      - Rz1, 7.5 kOhm of res_high_po in series with Cc1 in the filter, in place of the triode NMOS,
        because the window's ends follow the RC corner more than 1/gm of the output stage (design notes,
-       "Bandwidth at the crossings"); Rq 2% longer. Row otra_load_lag, the lag that the load leaves on
-       the integrator position after Rz1's lead: -1.4327, -0.4398 and 0.523183 ns at ss_cold, tt and
-       ff_hot (otra, commit 60a659f). bw_abs: 6.4668% tt, 24.3252% ss_cold, 18.544% ff_hot (the last
-       two from the bw_abs_crossing runs at their own temperature), 28.0476% ss_lowrc_cold, 29.776%
-       ff_highrc_hot, 29.9408% ss_cold at 85 C and 29.9112% ff_hot at -40 C (ac, commit 60a659f).
+       "Bandwidth at the crossings"); the Rq unit 1.9% longer. Row otra_load_lag, the lag that the load
+       leaves on the integrator position after Rz1's lead: -1.4327, -0.4398 and 0.523183 ns at
+       ss_cold, tt and ff_hot (otra, commit 60a659f). bw_abs at 28.2132% ss_lowrc_cold, 29.6672%
+       ff_highrc_hot, 29.9196% ss_cold at 85 C and 29.874% ff_hot at -40 C (ac, commit d19b599), and at
+       tt, ss_cold and ff_hot in ``make test``.
    * - 28
      - The passives spread 1/(Rq C1) by about 1.785 over corners and temperature against the 1.857
        of the window, which leaves about 4% for the passive code slope (2.0% with ideal OTRAs, commit
@@ -358,8 +358,12 @@ it yet, and its last column names the run that will.
      - serious
      - A gate bias for xpnbiasc that is valid at enable and a feed that latches off near 90% of the
        final current, or diode units switched in during wake.
-     - Open. The release bench watching nbias and pcas of every OTRA as well as ib1 to ib3, in all 81
-       combinations of ``make release``.
+     - Partly. A latched feed from a copy of the sources starts nbias with ib. xpnbiasc keeps its
+       gate on pcas, because on vss it sat in triode and failed the headroom row (design notes, "Sink
+       cascode gate at enable"). The release bench now watches nbias and pcas of every OTRA as well as
+       ib1 to ib3, and the row is still missed: -0.392 us at ss_low, 27 C and 1.62 V, 55 of 81
+       combinations short, with OTRA 2's nbias last in all 81 (``make release``, commit 37af287).
+       Listed in ``signoff/pending``.
    * - 30
      - The named cause of the supply crossing's miss is not the cause. The 28.9 fF from ib to out
        injects about 45 nA/V into a node under 1 kOhm, below -60 dB. -45.5191 dB at ss_lowrc_cold
@@ -369,8 +373,11 @@ it yet, and its last column names the run that will.
      - serious
      - Separate the two paths by the integrator's equivalent input current per volt of vdd, and
        balance what the extraction shows.
-     - Open. The otra bench's equivalent input current per volt of vdd beside the input level, then
-       the supply row at the five corners after the bandwidth work.
+     - Partly. The otra bench prints the integrator's equivalent input current per volt of vdd beside
+       the input level (48.3949 nA/V at tt, otra, commit 5dbb185). After the bandwidth work the
+       supply row gives -28.6693 dB at ff_highrc_hot and -36.3008 dB at ss_lowrc_cold (``make test``
+       on commit 856caa3). The two paths are not yet separated or balanced, and the row stays listed
+       in ``signoff/pending``.
        ``signoff/records/crossing_supply_rejection_3.txt`` gives the finding, and records 1 and 2
        there are marked as diagnostics.
    * - 31
@@ -380,8 +387,12 @@ it yet, and its last column names the run that will.
      - serious
      - Reset the option after the operating point, steer the solve with ``.nodeset`` on the latch and
        bias lines, and print the number of codes that needed help.
-     - Open. A row of at most 0 codes that needed help at every corner, and the startup bench at any
-       code that missed.
+     - No shunt at all, since ngspice cannot take the option off again. Every operating point
+       starts from nodesets taken from a 2 ms transient from power-on, and a probe marks a point that
+       only the transient fallback found. Rows op_help, op_help_mismatch, op_help_crossing,
+       op_help_carrier, crossing_op_help and crossing_op_help_carrier hold the count at 0 at every
+       corner and over the 30 samples at tt (ac and carrier, commit e4f1418, and ``make test`` on
+       commit 856caa3). No code missed, so the startup bench had no code to run at.
    * - 32
      - The noise groups counted the mirror cascodes, the fold devices and the input devices as bias.
        They counted attempt 3's source degeneration as bias too, so its resistor noise was hidden
@@ -402,4 +413,7 @@ it yet, and its last column names the run that will.
        low starts with det high, so the boost fires during the ramp, and no bench covers that.
      - minor
      - The comment says what the boost does. A startup case ramps vdd from 0 in 10 us with pd low.
-     - Open. That startup case, with the peak and the 40 us rows.
+     - The comment now says that the boost stops at 25 to 57% of the final current. The bench
+       ``startup_ramp`` ramps vdd from 0 in 10 us with pd low, then enables: ramp_idd_peak 1.0022 at
+       worst (ss_cold) and ramp_out_settle 4.61084 mV at worst (tt) (startup_ramp, commit 62a425f),
+       and the rows run in ``make test``.

@@ -24,13 +24,13 @@ to its specification by `signoff` over corners and mismatch.
 
 | Block | File | Contents |
 |---|---|---|
-| paltra | `circuit/paltra.spice` | top level: three OTRAs, bias, bank, discharge switches, filter resistors and capacitors, balance resistors and cancellation capacitors |
-| paltra_otra | `circuit/paltra_otra.spice` | revision 2: folded current-conveyor input with long sinks and a fold cascode referenced to vcm, degenerated current-differencing mirror, common-source output, replica-latched start-up boost, power-down clamps; drawn in `layout/paltra_otra.py` |
+| paltra | `circuit/paltra.spice` | top level: three OTRAs, bias, bank, discharge switches, filter resistors and capacitors, the lead resistor Rz1 in series with OTRA 1's Miller capacitor, balance resistors and cancellation capacitors |
+| paltra_otra | `circuit/paltra_otra.spice` | revision 2: folded current-conveyor input with long sinks and a fold cascode referenced to vcm, degenerated current-differencing mirror, common-source output, replica-latched start-up boost, latched sink-bias feed, power-down clamps; drawn in `layout/paltra_otra.py` |
 | paltra_bias | `circuit/paltra_bias.spice` | cascoded mirror of the 1 uA reference, power-down steering, release timer |
 | paltra_bank | `circuit/paltra_bank.spice` | four-segment res_high_po trim bank R1, each string switched between `vlp` and `vcm` at its far end |
 | paltra_reset_switch | `circuit/paltra_reset_switch.spice` | transmission gate that holds C1 or C2 discharged until `ready` |
 
-The OTRA is drawn by a klayout.db script in 4856 um2, with a common-centroid input stage in isolated
+The OTRA is drawn by a klayout.db script in 4851 um2, with a common-centroid input stage in isolated
 p-wells and shielded, mirrored input tracks (picture in `doc/paltra_otra_layout.png`). Every filter figure below runs with the extracted OTRA in
 all three positions; the bias, bank and switches are still schematics with estimated wire and well
 loads. The design changes from the published circuit, the drawn cell and the design failures met so
@@ -110,7 +110,7 @@ analysis of each.
 
 The drawn OTRA has its own configuration (`signoff/otra.toml`), which signs off with zero DRC errors in
 KLayout's and Magic's rules, an LVS match, a planted layout fault that LVS catches, and its phase
-margin in the summer position. The cell is 77.67 by 62.52 um (4856 um2), so three take 0.0146 mm2
+margin in the summer position. The cell is 77.59 by 62.52 um (4851 um2, `make layout` on commit 856caa3), so three take 0.0146 mm2
 against the 0.015 mm2 budget. A second run of the startup bench puts 1.8 pC on C1 0.1 us after the
 release and prints the worst output deviation from 40 us on (17.5136 mV worst,
 limit 20 mV). Every unmet row and every part not yet built is listed in `signoff/pending`.
@@ -205,7 +205,7 @@ table and the datasheet:
 
 | Target | Runs |
 |---|---|
-| `make share` | ac with transistor OTRAs and with ideal ones at tt, ss and ff with typical passives and at -40 and 85 C, and the OTRA's share of f0 and bandwidth |
+| `make share` | ac with transistor OTRAs and with ideal ones at tt, ss and ff with typical passives, at -40 and 85 C, and at both RC-temperature ends, then the OTRA's share of f0 and bandwidth and the ideal bandwidth's flatness over the codes |
 | `make release` | the release bench over 81 combinations of process, MIM, supply and temperature |
 | `make crossings` | ac, startup, sleep, stb, carrier and otra at ss_cold with 1.98 V and at ff_hot with 1.62 V |
 | `make mismatch` | ac at tt with 200 fixed-seed mismatch samples, then the worst trimmed f0, the worst step, the share that trims within 3% and every failed sample (`benches/mismatch.py`) |
