@@ -1,6 +1,7 @@
 PALTRA stb: loop gain of each OTRA in its filter position
 .include circuit/paltra.spice
 .include benches/fixture.spice
+.include benches/op_steer.spice
 
 * stimulus
 vsig sig mid dc 0
@@ -31,7 +32,6 @@ let codes = vector(10)
 let holds = vector(10)
 let pm = vector(10)
 let gmargin = vector(10)
-let failed = 0
 let run = 0
 compose probe values 1 2 3 3 3 1 2 3 3 3
 compose codes values 8 8 0 8 15 8 8 0 8 15

@@ -689,6 +689,17 @@ Operating point lost at some codes
    is solved again by a 2 ms transient from power-on and counted. The benches print the count as
    ``op_help_codes``, and rows hold it at 0.
 
+Stability bench on a fallback operating point
+   With the discharge switches open, the stability bench took each operating point as ngspice found
+   it, and at ss_lowrc_cold the loop gain of OTRA 3 at code 8 had no unity crossing above 1 MHz, so the
+   bench printed no figures (``make test`` on commit 02cfd7d). A copy of the bench that printed each
+   operating point showed vcm at 0.41 to 0.46 V instead of 0.81 V in every run with the switches
+   open, so those points came from the transient fallback, and the earlier phase margins there were
+   taken on them too. The power-on steering of the code sweep now sits in its own file,
+   ``benches/op_steer.spice``, which the stability bench includes as well. With it every operating
+   point of the bench holds vcm at vdd/2, and OTRA 1, 2 and 3 keep 89.8508, 79.605 and 79.636 degrees
+   at ss_lowrc_cold (stb, commit d19b599 with the steering file).
+
 Supply ripple through the drawn ib line
    The first drawn revision-2 cell met the supply row on the schematic at ff_highrc_hot (-32.2644 dB,
    supply, schematic OTRA, commit 51da73f) but gave -25.7591 dB drawn (make test, commit 51da73f). The
