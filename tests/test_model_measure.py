@@ -10,23 +10,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model import measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+sys.path.insert(0, CASES)
+from alpha_samples import probe_lines  # noqa: E402
 
 
 def band_pass(frequency, centre, quality, gain=2.0):
     s = 2j * math.pi * frequency
     w0 = 2 * math.pi * centre
     return gain * (w0 / quality) * s / (s**2 + (w0 / quality) * s + w0**2)
-
-
-def probe_lines(position, frequency, z, alpha, pins, voltages):
-    """Probe lines of two injections for an OTRA of known Z, alpha and pin admittances."""
-    lines = []
-    for pin, (vp, vn) in zip(("n", "p"), voltages):
-        ip, in_ = pins @ np.array([vp, vn])
-        out = z * (alpha * ip - in_)
-        for name, value in (("out", out), ("vp", vp), ("vn", vn), ("ip", ip), ("in", in_)):
-            lines.append(f"{position} {pin} {frequency:g} {name} = {value.real:.12g} {value.imag:.12g}")
-    return "\n".join(lines)
 
 
 # centre and bandwidth
@@ -167,7 +158,6 @@ def test_alpha_spread_of_known_samples():
 
 
 def test_alpha_samples_match_their_generator():
-    sys.path.insert(0, CASES)
     import alpha_samples
     with open(os.path.join(CASES, "alpha_samples.log")) as handle:
         assert handle.read() == alpha_samples.text()

@@ -16,21 +16,22 @@ MAGNITUDES = (0.98, 1.0, 1.02)
 LAG = 1.2e-9
 
 
-def probe_lines(alpha):
-    """Probe lines of the n and p injections, as the model bench's OTRA deck prints them."""
+def probe_lines(position, frequency, z, alpha, pins, voltages):
+    """Probe lines of two injections for an OTRA of known Z, alpha and pin admittances."""
     lines = []
-    for pin, (vp, vn) in zip(("n", "p"), VOLTAGES):
-        ip, in_ = PINS @ np.array([vp, vn])
-        out = TRANSRESISTANCE * (alpha * ip - in_)
+    for pin, (vp, vn) in zip(("n", "p"), voltages):
+        ip, in_ = pins @ np.array([vp, vn])
+        out = z * (alpha * ip - in_)
         for name, value in (("out", out), ("vp", vp), ("vn", vn), ("ip", ip), ("in", in_)):
-            lines.append(f"bp {pin} {FREQUENCY:g} {name} = {value.real:.12g} {value.imag:.12g}")
+            lines.append(f"{position} {pin} {frequency:g} {name} = {value.real:.12g} {value.imag:.12g}")
     return "\n".join(lines)
 
 
 def text():
     """The whole log, samples apart by a blank line."""
     turn = np.exp(-1j * 2 * math.pi * FREQUENCY * LAG)
-    samples = [probe_lines(magnitude * turn) for magnitude in MAGNITUDES]
+    samples = [probe_lines("bp", FREQUENCY, TRANSRESISTANCE, magnitude * turn, PINS, VOLTAGES)
+               for magnitude in MAGNITUDES]
     return HEADER + "\n" + "\n\n".join(samples) + "\n"
 
 
