@@ -1,7 +1,5 @@
 * PALTRA code sweep
 
-.include benches/op_steer.spice
-
 * transient fallback probe
 * A DC solve puts opprobe at exactly 1 V. ngspice's transient fallback starts it where source stepping gave up
 * and a time constant of 1e6 s keeps it there, so opprobe short of 1 V marks a point that only the fallback found.

@@ -8,6 +8,7 @@ rsig sig vin 1k
 vpd pdsrc 0 dc 0
 rpd pdsrc pd 1k
 
+.include benches/op_steer.spice
 .include benches/code_sweep.spice
 
 .control

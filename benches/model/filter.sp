@@ -14,6 +14,7 @@ rpd pdsrc pd 1k
 .control
 set responses
 .endc
+.include $ROOT/benches/op_steer.spice
 .include $ROOT/benches/code_sweep.spice
 
 .control
