@@ -105,38 +105,41 @@ Supply and references
 
 Signal
    Bias vin at vcm. The testbench drives it through 1 kOhm. At the centre frequency the gain from vin
-   to vbp is 6.79915 to 7.31158 dB over the codes (ac, tt). vbp drives the next stage, and every figure holds
+   to vbp is 6.70909 to 6.77846 dB over the codes (ac, tt). vbp drives the next stage, and every figure holds
    with 10 pF in parallel with 100 kOhm to vcm on it, the least load that you may connect. vlp carries
-   2 pF. With 200 mVpp at vbp every OTRA output stays between 0.59676 and 1.22091 V and the THD is
-   -51.859 dB or better at every corner (thd), so 200 mVpp at vbp is the signal level that this
+   2 pF. With 200 mVpp at vbp every OTRA output stays between 0.596683 and 1.22093 V and the THD is
+   -52.1627 dB or better at every corner (thd), so 200 mVpp at vbp is the signal level that this
    datasheet covers.
 
 Power-down and wake-up
    Drive pd high to put PALTRA to sleep. The bias block cuts every OTRA branch, and switches hold the
-   two integrating capacitors discharged. The supply current is then 0.00154839 uA at ff_hot
-   (sleep). Drive pd low to enable the filter. An internal release timer raises ``ready`` 1.7681 to 2.3987 us
-   after enable over process, MIM, supply and temperature (``make release``, commit 7665ea6), which opens
-   the discharge switches so the resonator starts from rest. At low supply the bias lines are still
-   settling within a few mV when ``ready`` rises; the output rows below hold with it. ``ready`` is
-   not a pin.
+   two integrating capacitors discharged. The supply current is then 0.00158944 uA at ff_hot
+   (sleep). Drive pd low to enable the filter. An internal release timer raises ``ready`` 1.77061 to 2.3981 us
+   after enable over process, MIM, supply and temperature (``make release``, commit 37af287), which
+   opens the discharge switches so the resonator starts from rest. In 55 of those 81 combinations the
+   sink bias line of the low-pass OTRA is still settling when ``ready`` rises (see Unmet rows); the
+   output rows below hold with it. ``ready`` is not a pin.
 
    Allow 3 us after pd falls before you count on the bias and 40 us before you count on the output.
-   At 3 us the supply current is within 0.436568% of its final value at every corner,
-   from 40 us on every OTRA output stays within 2.38971 mV of its final value, and at 40 us
-   the carrier is within 6.38734% of its final amplitude at tt (startup and carrier).
+   At 3 us the supply current is within 0.440086% of its final value at every corner,
+   from 40 us on every OTRA output stays within 2.39944 mV of its final value, and at 40 us
+   the carrier is within 5.90686% of its final amplitude at tt (startup and carrier).
    Every start-up figure was run with the code already set, so set the code before you enable the
    filter.
 
-   While the bias comes up, the supply current peaks at most 1.23241 times its awake value
-   at tt, ss_cold and ff_hot and 1.20333 times at the crossing corners
-   (startup, 20 ns averages). Each OTRA ends its own start-up boost when a replica of its sources
-   reaches the bias, so the bias lines do not overshoot.
+   While the bias comes up, the supply current peaks at most 1.2643 times its awake value
+   at tt, ss_cold and ff_hot and 1.26007 times at the crossing corners
+   (startup, 20 ns averages). Each OTRA pulls its bias line down with a start-up boost until a
+   replica of its sources carries 25 to 57% of its final current, and a second latch feeds its sink
+   bias line until a replica sink carries a tenth of a source unit. If the supply ramps up over 10 us
+   with pd held low and the filter is then enabled, the peak is at most 1.00206 times the awake current
+   and the outputs settle within 4.3012 mV from 40 us on (startup_ramp).
 
 Trim
    Drive code0 to code3 with static CMOS levels, 0 or vdd. The testbench drives them through 1 kOhm.
-   f0 rises with every code step, by at most 4.14304% a step (4.21413% in the worst of 30
-   mismatch samples), and spans 183.45 to 325.841 kHz at tt. The bandwidth moves by at most
-   6.80722% from its code-8 value over the codes at tt, ss_cold and ff_hot, so you trim f0 alone.
+   f0 rises with every code step, by at most 4.1414% a step (4.21199% in the worst of 30
+   mismatch samples), and spans 183.396 to 325.644 kHz at tt. The bandwidth moves by at most
+   3.44069% from its code-8 value over the codes at tt, ss_cold and ff_hot, so you trim f0 alone.
 
    To pick the code, measure f0 at each of the 16 codes and keep the code whose f0 lies nearest to
    250 kHz. The benches take f0 as the geometric mean of the two -3 dB edges of vbp/vin. Because the
@@ -155,18 +158,18 @@ Supply to output
       * - Corner
         - vdd to vbp
       * - tt
-        - -32.8769 dB
+        - -33.4813 dB
       * - ss_cold
-        - -33.7907 dB
+        - -34.4171 dB
       * - ff_hot
-        - -35.1776 dB
+        - -35.7649 dB
       * - ss_lowrc_cold
-        - -45.5191 dB
+        - -45.8199 dB
       * - ff_highrc_hot
-        - -27.0565 dB
+        - -28.0367 dB
 
    The plot below gives the transfer from 10 kHz to 10 MHz at tt, ss_cold and ff_hot (supply, make
-   test on commit 7665ea6; ``make supply-plot`` redraws it). Keep the ripple on vdd near 250 kHz well below the carrier at
+   test on commit b9b1e58; ``make supply-plot`` redraws it). Keep the ripple on vdd near 250 kHz well below the carrier at
    vin. A vcm that follows vdd, or code levels taken from a rippling supply, change this transfer and
    were not run.
 
@@ -176,25 +179,25 @@ Plots
 -----
 
 The first four plots and the supply plot above were drawn by ``doc/plots.py`` and
-``doc/supply_plot.py`` from the run folders of ``make test`` on commit 7665ea6 (revision 2 of the
+``doc/supply_plot.py`` from the run folders of ``make test`` on commit b9b1e58 (revision 2 of the
 OTRA, extracted). ``make datasheet`` runs the same benches and redraws them.
 
-f0 and bandwidth at every code and corner, with the trimmed code circled (ac, make test on commit 7665ea6).
+f0 and bandwidth at every code and corner, with the trimmed code circled (ac, make test on commit b9b1e58).
 The dashed lines are 250 kHz and 25 kHz, and the dotted lines are 25 kHz +/-30%.
 
 .. image:: paltra_f0_bw.png
 
 The band-pass response vbp/vin at codes 0, 8 and 15 at tt, on transistors (solid) and in the model
-(dashed) (model, tt, make test on commit 7665ea6).
+(dashed) (model, tt, make test on commit b9b1e58).
 
 .. image:: paltra_response.png
 
-f0 at every code on transistors and in the model, and the model's error (model, make test on commit 7665ea6).
+f0 at every code on transistors and in the model, and the model's error (model, make test on commit b9b1e58).
 
 .. image:: paltra_model_f0.png
 
 Start-up from power-down at tt with code 8 and no signal: the supply current, both outputs and the
-internal ``ready`` (startup, tt, make test on commit 7665ea6). The dotted lines mark 3 us and 40 us.
+internal ``ready`` (startup, tt, make test on commit b9b1e58). The dotted lines mark 3 us and 40 us.
 
 .. image:: paltra_startup.png
 
@@ -211,7 +214,7 @@ figure over the corners that it runs at and where that figure falls. ``paltra`` 
 ss_cold and ff_hot unless the limit names a corner, ``crossings`` rows at ss_lowrc_cold and
 ff_highrc_hot, ``otra`` on the drawn cell alone and ``otra_dc`` on the OTRA schematic at all five
 corners. The temperature-end rows also run ss_cold and ff_hot at -40 and 85 C. Every figure is the
-``signoff run`` of ``make test`` on commit 7665ea6, with the extracted OTRA in all three positions
+``signoff run`` of ``make test`` on commit b9b1e58, with the extracted OTRA in all three positions
 and the other blocks as schematics. The status reads "on the schematic" because the filter's top
 level is a netlist; the OTRA inside it is the extracted cell in every row but ``otra_dc``.
 
@@ -227,15 +230,15 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - Status
    * - f0 after trim to the best code, error from 250 kHz
      - at most 3
-     - 1.8814
+     - 1.9256
      - %
      - ss_cold
      - met on the schematic
    * - f0 after trim, with mismatch
      - at most 3
-     - 0.95003
+     - 1.1916
      - %
-     - tt sample 27
+     - tt sample 11
      - met on the schematic
    * - f0 rises with every code step (1 = yes)
      - at least 1
@@ -251,51 +254,51 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - largest f0 step between adjacent codes
      - at most 5
-     - 4.143
+     - 4.1414
      - %
      - tt
      - met on the schematic
    * - largest f0 step between adjacent codes, with mismatch
      - at most 5
-     - 4.2141
+     - 4.212
      - %
-     - tt sample 21
+     - tt sample 18
      - met on the schematic
    * - f0 at code 0, typical
      - at most 205
-     - 183.45
+     - 183.4
      - kHz
      - tt
      - met on the schematic
    * - f0 at code 15, typical
      - at least 305
-     - 325.84
+     - 325.64
      - kHz
      - tt
      - met on the schematic
    * - worst -3 dB bandwidth over codes, error from 25 kHz
      - at most 30
-     - 27.866
+     - 24.205
      - %
      - ss_cold
      - met on the schematic
    * - worst -3 dB bandwidth over codes, deviation from the code-8 value
      - at most 10
-     - 6.8072
+     - 3.4407
      - %
      - ff_hot
      - met on the schematic
    * - supply current 3 us after enable, error from its final value
      - at most 5
-     - 0.43657
+     - 0.44009
      - %
      - ss_cold
      - met on the schematic
    * - worst OTRA output deviation from its 100 us value, from 40 us on
      - at most 20
-     - 2.3897
+     - 2.3397
      - mV
-     - ss_cold
+     - ff_hot
      - met on the schematic
    * - supply current awake, bench sources excluded
      - at most 300
@@ -305,37 +308,37 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - supply current in power-down, bench sources excluded
      - at most 1
-     - 0.0015484
+     - 0.0015894
      - uA
      - ff_hot
      - met on the schematic
    * - phase margin of OTRA 1 (band-pass) in its filter position
      - at least 55
-     - 64.539
+     - 89.242
      - deg
      - ff_hot
      - met on the schematic
    * - phase margin of OTRA 2 (low-pass) in its filter position
      - at least 55
-     - 80.842
+     - 80.768
      - deg
      - tt
      - met on the schematic
    * - phase margin of OTRA 3 (summer), worst code
      - at least 55
-     - 80.323
+     - 80.304
      - deg
      - ff_hot
      - met on the schematic
    * - THD of the band-pass output, 200 mVpp at f0
      - at most -40
-     - -51.859
+     - -52.163
      - dB
      - ff_hot
      - met on the schematic
    * - lowest OTRA output voltage in the THD run
      - at least 0.45
-     - 0.59721
+     - 0.59709
      - V
      - ss_cold
      - met on the schematic
@@ -347,31 +350,31 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - lowest OTRA output voltage in the THD run, with mismatch
      - at least 0.45
-     - 0.67424
+     - 0.66587
      - V
-     - tt sample 3
+     - tt sample 4
      - met on the schematic
    * - highest OTRA output voltage in the THD run, with mismatch
      - at most 1.35
-     - 1.1567
+     - 1.1557
      - V
-     - tt sample 7
+     - tt sample 5
      - met on the schematic
    * - carrier over a tone one octave above it, at the band-pass output, enabled at t = 0
      - at least 20
-     - 21.964
+     - 21.893
      - dB
      - ff_hot
      - met on the schematic
    * - carrier amplitude at 40 us after enable, error from its final value
      - at most 10
-     - 6.3873
+     - 5.9069
      - %
      - tt
      - met on the schematic
    * - model against transistors on f0, worst code
      - at most 3
-     - 0.73167
+     - 0.74179
      - %
      - ff_hot
      - met on the schematic
@@ -383,27 +386,51 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic (stretch)
    * - output noise 150 to 400 kHz over centre gain
      - at most 60
-     - 380.06
+     - 371.36
      - uV
      - tt
      - missed on the schematic (stretch)
    * - f0 after trim, passive corner against either temperature end
      - at most 3
-     - 1.8814
+     - 1.9256
      - %
      - ss_cold temp=-40
      - met on the schematic
    * - worst bandwidth error from 25 kHz, passive corner against either temperature end
      - at most 30
-     - 34.116
+     - 29.92
      - %
      - ss_cold temp=85
-     - missed on the schematic
+     - met on the schematic
    * - worst bandwidth deviation from code 8, passive corner against either temperature end
      - at most 10
-     - 6.8072
+     - 3.4407
      - %
      - ff_hot temp=85
+     - met on the schematic
+   * - codes of the ac sweep whose operating point needed ngspice's transient fallback or missed its check
+     - at most 0
+     - 0
+     -
+     - tt
+     - met on the schematic
+   * - codes of the ac sweep whose operating point needed help, with mismatch
+     - at most 0
+     - 0
+     -
+     - tt sample 1
+     - met on the schematic
+   * - codes of the ac sweep whose operating point needed help, passive corner against either temperature end
+     - at most 0
+     - 0
+     -
+     - ss_cold temp=-40
+     - met on the schematic
+   * - operating points of the carrier bench's sweep and transient that needed help
+     - at most 0
+     - 0
+     -
+     - tt
      - met on the schematic
    * - DC transresistance of the OTRA in its worse position
      - at least 100
@@ -413,49 +440,67 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met
    * - supply current of one OTRA
      - at most 80
-     - 79.323
+     - 79.374
      - uA
      - ff_hot
      - met
    * - input level against supply at 250 kHz, integrator position, worse input
      - at most 0.3
-     - 0.25382
+     - 0.26125
      - %
      - ss_cold
      - met
    * - lag of the p-path gain alpha at 250 kHz, integrator position
      - at most 1.5
-     - 1.3828
+     - 1.3952
      - ns
      - ss_cold
      - met
+   * - lag that the next stage's 10 pF and 100 kOhm leave on the integrator position at 250 kHz, after the lead of Rz1
+     - at most 1
+     - 0.52313
+     - ns
+     - ff_hot
+     - met
    * - sigma of the p-path gain over 30 OTRA mismatch samples, worst position, in percent of the mean
      - at most 1.5
-     - 0.6283
+     - 0.7384
      - %
      - tt
      - met on the schematic
    * - transfer from vdd to vbp at the trimmed code's f0
      - at most -30
-     - -32.877
+     - -33.481
      - dB
      - tt
      - met on the schematic
    * - peak supply current after enable over the awake current, from 20 ns averages
      - at most 2
-     - 1.2324
+     - 1.2643
      -
      - ff_hot
      - met on the schematic
+   * - peak supply current over a 10 us supply ramp with pd low, over the awake current, from 20 ns averages
+     - at most 2
+     - 1.0021
+     -
+     - ss_cold
+     - met on the schematic
+   * - worst OTRA output deviation from its 100 us value, from 40 us on, after a 10 us supply ramp with pd low
+     - at most 20
+     - 4.3012
+     - mV
+     - tt
+     - met on the schematic
    * - worst OTRA output deviation from 40 us on, with 150 mV put on C1 just after release
      - at most 20
-     - 17.514
+     - 16.491
      - mV
      - ss_cold
      - met on the schematic (stretch)
    * - output noise 150 to 400 kHz over centre gain, revision budget
      - at most 200
-     - 380.06
+     - 371.36
      - uV
      - tt
      - missed on the schematic
@@ -472,7 +517,7 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - Status
    * - f0 after trim to the best code, error from 250 kHz
      - at most 3
-     - 1.8693
+     - 1.9244
      - %
      - ff_highrc_hot
      - met on the schematic
@@ -484,85 +529,97 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - largest f0 step between adjacent codes
      - at most 5
-     - 4.1455
+     - 4.144
      - %
      - ff_highrc_hot
      - met on the schematic
    * - worst -3 dB bandwidth over codes, error from 25 kHz
      - at most 30
-     - 33.414
+     - 29.667
      - %
      - ff_highrc_hot
-     - missed on the schematic
+     - met on the schematic
    * - worst -3 dB bandwidth over codes, deviation from the code-8 value
      - at most 10
-     - 5.4068
+     - 2.123
      - %
+     - ss_lowrc_cold
+     - met on the schematic
+   * - codes of the ac sweep whose operating point needed ngspice's transient fallback or missed its check
+     - at most 0
+     - 0
+     -
+     - ss_lowrc_cold
+     - met on the schematic
+   * - operating points of the carrier bench's sweep and transient that needed help
+     - at most 0
+     - 0
+     -
      - ss_lowrc_cold
      - met on the schematic
    * - peak supply current after enable over the awake current, from 20 ns averages
      - at most 2
-     - 1.2033
+     - 1.2601
      -
-     - ff_highrc_hot
+     - ss_lowrc_cold
      - met on the schematic
    * - supply current 3 us after enable, error from its final value
      - at most 5
-     - 0.42012
+     - 0.42022
      - %
      - ff_highrc_hot
      - met on the schematic
    * - worst OTRA output deviation from its 100 us value, from 40 us on
      - at most 20
-     - 2.4942
+     - 2.3994
      - mV
-     - ss_lowrc_cold
+     - ff_highrc_hot
      - met on the schematic
    * - phase margin of OTRA 1 in its filter position
      - at least 55
-     - 63.252
+     - 89.851
      - deg
      - ss_lowrc_cold
      - met on the schematic
    * - phase margin of OTRA 2 in its filter position
      - at least 55
-     - 79.699
+     - 79.605
      - deg
      - ss_lowrc_cold
      - met on the schematic
    * - phase margin of OTRA 3, worst code
      - at least 55
-     - 79.652
+     - 79.636
      - deg
      - ss_lowrc_cold
      - met on the schematic
    * - THD of the band-pass output, 200 mVpp at f0
      - at most -40
-     - -52.874
+     - -53.294
      - dB
      - ss_lowrc_cold
      - met on the schematic
    * - lowest OTRA output voltage in the THD run
      - at least 0.45
-     - 0.59676
+     - 0.59668
      - V
      - ss_lowrc_cold
      - met on the schematic
    * - highest OTRA output voltage in the THD run
      - at most 1.35
-     - 1.2197
+     - 1.2199
      - V
      - ff_highrc_hot
      - met on the schematic
    * - carrier over a tone one octave above it, at the band-pass output, enabled at t = 0
      - at least 20
-     - 21.333
+     - 21.295
      - dB
      - ss_lowrc_cold
      - met on the schematic
    * - transfer from vdd to vbp at the trimmed code's f0
      - at most -30
-     - -27.056
+     - -28.037
      - dB
      - ff_highrc_hot
      - missed on the schematic
@@ -579,7 +636,7 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - Status
    * - phase margin of the drawn OTRA in the summer position, extracted
      - at least 55
-     - 71.805
+     - 71.57
      - deg
      - ff_hot
      - met
@@ -610,22 +667,27 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
 Unmet rows
 ----------
 
-The bandwidth misses its 30% row where high R and C meet 85 C: 33.4144% at
-ff_highrc_hot, where it narrows to 16.6464 kHz at code 15, while at ss_lowrc_cold it is 31.8708 kHz at
-code 0. The extracted OTRA's lag narrows the band at both ends, most at high codes, and the 10 pF load
-on vbp adds to it. The passives alone span a bandwidth ratio of 1.835 between these ends, of the 1.857
-that the row allows, and the design notes give the analysis. The temperature-end rows of ss_cold and
-ff_hot miss for the same reason. Both rows met their limit at an earlier commit, so they stay open in
-``signoff/pending`` as regressions to mend.
+The transfer from vdd to vbp misses its -30 dB row at ff_highrc_hot (-28.0367 dB). The other four
+corners meet it. The design review traces the miss to two paths that cancel at one end of the
+corners and add at the other: an imbalance of vdd-following capacitance between the two inputs of
+each OTRA and the band narrowed by the load on vbp. The otra bench prints the integrator's equivalent
+input current per volt of vdd so that the two can be separated, and the miss stays open in
+``signoff/pending``.
 
-The transfer from vdd to vbp misses its -30 dB row at ff_highrc_hot (-27.0565 dB). The OTRA's PMOS
-gate line moves with vdd and couples into the output and the conveyor through the drain straps of its
-own fingers. The other four corners meet the row, and the miss stays open in ``signoff/pending``.
+The input-referred noise over 150 to 400 kHz is 371.361 uVrms at tt against the project's 200 uVrms
+and the specification's 60 uVrms stretch row. The current-differencing mirror, the class-A input
+sources and the sinks of the conveyor give most of it, and the noise bench prints each group's share.
 
-The input-referred noise over 150 to 400 kHz is 380.058 uVrms at tt against the
-project's 200 uVrms and the specification's 60 uVrms stretch row. The class-A input sources, the
-mirror and the sinks of the conveyor give most of it. The noise bench prints each device group's
-share.
+The release timer raises ``ready`` before the low-pass OTRA's sink bias line has settled in 55 of the
+81 combinations of ``make release``, by up to 0.392 us at ss_low, 27 C and 1.62 V against the row's
+0.1 us margin (``make release``, commit 37af287). The start-up and output rows above hold with that
+release.
+
+The bandwidth meets its 30% row at every corner and at both temperature ends, but with less than
+0.4% to spare where high R and C meet 85 C and where low R and C meet -40 C. Three aims of that work
+are not met and are listed in ``signoff/pending``: a flat bandwidth over the codes with ideal OTRAs,
+the OTRAs' own lag balanced between the cold and hot ends, and the mismatch spread of the bandwidth
+halved.
 
 Model
 -----
@@ -633,7 +695,7 @@ Model
 The Python model of the filter (``model/paltra_model.py``) takes its parameters from block
 simulations at the same corner: the unit resistors and capacitors, the trim bank at every code and the
 extracted OTRA in its three positions. The model bench compares it with the transistors at all 16
-codes (model, ``make test`` on commit 7665ea6):
+codes (model, ``make test`` on commit b9b1e58):
 
 .. list-table::
    :header-rows: 1
@@ -643,24 +705,24 @@ codes (model, ``make test`` on commit 7665ea6):
      - ss_cold
      - ff_hot
    * - model against transistors on f0, worst code
-     - 0.506536%
-     - 0.442859%
-     - 0.73167%
+     - 0.507918%
+     - 0.440636%
+     - 0.741788%
    * - draws of 200 that trim within 3% of 250 kHz
-     - 100.0%
-     - 100.0%
-     - 100.0%
+     - 100%
+     - 100%
+     - 100%
    * - input noise over 150 to 400 kHz at code 8, estimate
-     - 430.939 uVrms
-     - 410.717 uVrms
-     - 436.731 uVrms
+     - 436.908 uVrms
+     - 416.25 uVrms
+     - 442.897 uVrms
 
 The draws move each resistor string by the kit's Pelgrom coefficients (0.91% a unit for the 0.69 um
 unit, 0.19 to 0.45% for the 1.41 um units) and each MIM unit likewise, and take the bank and the
 OTRAs from 30 fixed-seed mismatch samples of their own block benches. The OTRA samples give a sigma
-of 0.6283% on the p-path gain alpha at tt. The model's noise estimate counts the
+of 0.7384% on the p-path gain alpha at tt. The model's noise estimate counts the
 resistors' thermal noise and each OTRA's input current noise. It stands beside the noise bench's
-``.noise`` figure of 380.058 uVrms at tt, which also counts the bias block, the switches and the
+``.noise`` figure of 371.361 uVrms at tt, which also counts the bias block, the switches and the
 fixture.
 
 Mismatch sweep on transistors

@@ -49,7 +49,12 @@ Lead resistor on C1
    where high R and C meet 85 C. Because Rz1 and Cc1 are both passives, the lead grows with the same
    corner that narrows the band, and it is smallest at the wide end, where low R and C meet -40 C and
    the band needs the lag. The cell keeps ``comp`` as its only compensation pin, and OTRA 2 and the
-   summer keep their capacitors on it.
+   summer keep their capacitors on it. The otra bench measures what the load leaves after that lead:
+   the integrator position with Rz1 and 10 pF || 100 kOhm on its output against the same position
+   with Cc alone and the fixture's light load. It gives -1.4327 ns at ss_cold, -0.43982 ns at tt and
+   0.523133 ns at ff_hot (otra, ``make test`` on commit b9b1e58), a net lead where it is negative, and
+   its spread over the three corners is 1.96 ns. The fifth review's deck gave the load alone as 2.18,
+   2.49 and 2.84 ns of lag at ss -40 C 1.62 V, tt and ff 85 C 1.98 V, before Rz1.
 
 Input-resistance cancellation
    The conveyor's input resistance (5.5 to 7.0 kOhm over the corners, otra on the drawn cell, commit
@@ -163,32 +168,38 @@ Replica-latched start-up boost
    second mirror, so the boost pulled the 12 pF ib line below its final level and the weak-inversion
    output source drew many times its awake current. The boost is now ended by the line itself. Four
    source units (``xtrip``) on ``ib`` pull ``trip`` up against a weak pull-down, and once they win, the
-   inverter takes ``det`` low, which ends the boost and turns the pull-down off. The latch draws no
-   current awake, and ``xstrip`` rearms it in power-down. The peak supply current after enable is at
-   most 1.23241 times the awake current at tt, ss_cold and ff_hot and 1.20333 at the
-   crossing corners (startup).
+   inverter takes ``det`` low, which ends the boost and turns the pull-down off. The pull-down carries
+   0.98 to 2.27 uA against the 4 uA of ``xtrip`` at final bias, so the boost ends when the line carries
+   25 to 57% of its final current (the fifth review's reading), and the sources bring it the rest of
+   the way. The latch draws no current awake, and ``xstrip`` rearms it in power-down. The peak supply current after enable is at
+   most 1.2643 times the awake current at tt, ss_cold and ff_hot and 1.26007 at the
+   crossing corners (startup, ``make test`` on commit b9b1e58), with the sink-bias latch.
 
 Current
    The sources were cut from 14.5 to 14 uA and the fold from 7.5 to 7 uA, so that the added cascode
-   bias fits. One OTRA draws 79.0906, 78.0519 and 79.323 uA at tt, ss_cold and ff_hot (otra).
+   bias fits. One OTRA draws 79.0909, 78.0519 and 79.3739 uA at tt, ss_cold and ff_hot (otra,
+   ``make test`` on commit b9b1e58).
 
 Noise
-   The input noise at tt is 380.058 uVrms against the project's 200 uVrms (noise), from
-   669 uVrms in revision 1. On the drawn cell the bench splits it into 373.6 uVrms from the
-   OTRAs, 68.54 uVrms from the resistors and 13.85 uVrms from the rest (noise, tt, make test on
-   commit 7665ea6). On the schematic OTRA at tt the same bench names the groups, at the input:
-   mirror 262, input sources 230.7, input sinks 111.8, bias 94.22, resistors 69.45, output stage
-   5.122 and others 14.1 uVrms, of 385.121 uVrms in all (noise, tt, ``--schematic``, commit 7665ea6).
-   Three recorded attempts (``signoff/records/noise_budget_*.txt``, with a patch beside each trial
-   that remakes it on commit efc6566, schematic OTRA) show why 200 uVrms is out of reach in this
-   structure. A weak-inversion class-A source carries shot noise in proportion to its current, and the
-   14 uA of each side is set by the 6 uA of signal room. Degenerating it across 0.3 V removes its noise
-   (276.649 uVrms in all) but starves it at ss_cold, where the OTRA then draws 67.723 uA and the p path
-   lags 1.56338 ns. Degenerating the mirror across 0.3 V gives 311.963 uVrms but its stack runs out of
-   room and the p path lags 2.89392 ns. With the sources silent, attempt 3 still gives 276.649 uVrms
-   from the mirror, the sinks and the bias devices. The mirror's degeneration was later cut from 28 to 20 kOhm for the
-   drawn cell's lag, which raises its share. A class-AB conveyor is the next step. The row stays
-   listed in ``signoff/pending``.
+   The input noise at tt is 371.361 uVrms against the project's 200 uVrms (noise, tt, ``make test``
+   on commit b9b1e58, extracted OTRA), from 669 uVrms in revision 1. On the schematic OTRA the bench
+   groups the OTRAs' noise by function, at the input. The mirror with its cascodes and degeneration
+   gives 262 uVrms, the sources 230.7, the sinks 111.8, the input devices 86.68, the bias lines 36.66,
+   the output stage 5.122 and the fold devices 1.37, and the filter resistors 69.45, of 385.121 uVrms
+   in all (noise, tt, ``--schematic``, commit 7379792, the circuit of commit 1b8e247). Record 1 of
+   ``signoff/records/noise_budget_*.txt`` is the baseline of revision 2 as first committed
+   (349.249 uVrms, commit efc6566, schematic OTRA). Records 2 and 3 hold two attempts on it, each with
+   a patch that remakes it. Degenerating the mirror across 0.3 V brings the mirror group from 206.6 to
+   141.3 uVrms and the total to 311.963 uVrms, but the mirror stack runs out of room at ss_cold and
+   the p path lags 2.89392 ns. Degenerating the sources across 0.3 V brings the sources with their
+   degeneration from 230.2 to 98.13 uVrms and the total to 276.649 uVrms, but starves them at
+   ss_cold. The mirror (209 uVrms in that run) and the sinks (104.1 uVrms) then still keep the cell
+   above 200 uVrms. The mirror's degeneration was later cut from 28 to 20 kOhm for the drawn cell's
+   lag, which raised its share to 262 uVrms. The fifth design review estimates by hand, without a
+   run, that a class-A cell of this kind bottoms out near 220 uVrms at 1.5 ns of p-path lag, and that
+   a class-AB conveyor at 2 to 3 uA a side reaches 200 uVrms, because it needs none of the 14 uA of
+   class-A room whose shot noise the sources carry. If you need the 200 uVrms row, that class-AB
+   conveyor is the structure to build. The row stays listed in ``signoff/pending``.
 
 Drawn OTRA
 ----------
@@ -698,7 +709,7 @@ Stability bench on a fallback operating point
    taken on them too. The power-on steering of the code sweep now sits in its own file,
    ``benches/op_steer.spice``, which the stability bench includes as well. With it every operating
    point of the bench holds vcm at vdd/2, and OTRA 1, 2 and 3 keep 89.8508, 79.605 and 79.636 degrees
-   at ss_lowrc_cold (stb, commit d19b599 with the steering file).
+   at ss_lowrc_cold (stb, ``make test`` on commit b9b1e58).
 
 Supply ripple through the drawn ib line
    The first drawn revision-2 cell met the supply row on the schematic at ff_highrc_hot (-32.2644 dB,

@@ -374,10 +374,10 @@ it yet, and its last column names the run that will.
      - Separate the two paths by the integrator's equivalent input current per volt of vdd, and
        balance what the extraction shows.
      - Partly. The otra bench prints the integrator's equivalent input current per volt of vdd beside
-       the input level (48.3949 nA/V at tt, otra, commit 5dbb185). After the bandwidth work the
-       supply row gives -28.6693 dB at ff_highrc_hot and -36.3008 dB at ss_lowrc_cold (``make test``
-       on commit 856caa3). The two paths are not yet separated or balanced, and the row stays listed
-       in ``signoff/pending``.
+       the input level (49.1298 nA/V at tt, 62.0217 at ss_cold and 45.9944 at ff_hot, otra, ``make
+       test`` on commit b9b1e58). After the bandwidth work the supply row gives -28.0367 dB at
+       ff_highrc_hot and -45.8199 dB at ss_lowrc_cold (same run). The two paths are not yet separated
+       or balanced, and the row stays listed in ``signoff/pending``.
        ``signoff/records/crossing_supply_rejection_3.txt`` gives the finding, and records 1 and 2
        there are marked as diagnostics.
    * - 31
@@ -392,7 +392,9 @@ it yet, and its last column names the run that will.
        only the transient fallback found. Rows op_help, op_help_mismatch, op_help_crossing,
        op_help_carrier, crossing_op_help and crossing_op_help_carrier hold the count at 0 at every
        corner and over the 30 samples at tt (ac and carrier, commit e4f1418, and ``make test`` on
-       commit 856caa3). No code missed, so the startup bench had no code to run at.
+       commit b9b1e58). No code missed, so the startup bench had no code to run at. The stability
+       bench takes the same steering (design notes, "Stability bench on a fallback operating
+       point").
    * - 32
      - The noise groups counted the mirror cascodes, the fold devices and the input devices as bias.
        They counted attempt 3's source degeneration as bias too, so its resistor noise was hidden
