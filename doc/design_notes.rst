@@ -206,7 +206,7 @@ Drawn OTRA
 
 ``layout/paltra_otra.py`` draws the OTRA with klayout.db into ``build/gds/paltra_otra.gds`` (``make
 layout``). Revision 2 with the sink-bias latch is 77.59 by 62.52 um (4851 um2, printed by ``make
-layout``, commit 856caa3), so three cells take 0.0146 mm2 against the 0.015 mm2 budget. Before the
+layout``, commit b9b1e58), so three cells take 0.0146 mm2 against the 0.015 mm2 budget. Before the
 latch it was 77.67 by 62.52 um (4856 um2, commit 7665ea6).
 Revision 1 was 9336 um2, a third of it routing channels and a met3 spine beside the rows. In
 revision 2 the met2 tracks of each band run over its own devices and the met3 columns sit over the
@@ -710,6 +710,14 @@ Stability bench on a fallback operating point
    ``benches/op_steer.spice``, which the stability bench includes as well. With it every operating
    point of the bench holds vcm at vdd/2, and OTRA 1, 2 and 3 keep 89.8508, 79.605 and 79.636 degrees
    at ss_lowrc_cold (stb, ``make test`` on commit b9b1e58).
+
+Steering file out of the model's reach
+   The first cut of ``benches/op_steer.spice`` was included from inside the code sweep. signoff
+   inlines a bench's includes, but the model bench runs its own decks through ngspice, which looked
+   for ``benches/op_steer.spice`` beside the run folder and stopped, so model_f0 and otra_alpha_match
+   gave no value (``make test`` on commit 7d75968). Each deck now includes the steering file itself,
+   the model's through ``$ROOT``. The same run flagged otra_load_lag, whose net lead at ss_cold prints
+   as a negative lag (-1.4327 ns); the otra bench now lists the figure in ``as_printed``.
 
 Supply ripple through the drawn ib line
    The first drawn revision-2 cell met the supply row on the schematic at ff_highrc_hot (-32.2644 dB,

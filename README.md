@@ -125,7 +125,7 @@ notes give the analysis of each.
 
 The drawn OTRA has its own configuration (`signoff/otra.toml`), which signs off with zero DRC errors in
 KLayout's and Magic's rules, an LVS match, a planted layout fault that LVS catches, and its phase
-margin in the summer position. The cell is 77.59 by 62.52 um (4851 um2, `make layout` on commit 856caa3), so three take 0.0146 mm2
+margin in the summer position. The cell is 77.59 by 62.52 um (4851 um2, `make layout` on commit b9b1e58), so three take 0.0146 mm2
 against the 0.015 mm2 budget. A second run of the startup bench puts 1.8 pC on C1 0.1 us after the
 release and prints the worst output deviation from 40 us on (16.4905 mV worst, at ss_cold,
 limit 20 mV). Every unmet row and every part not yet built is listed in `signoff/pending`.
