@@ -27,17 +27,16 @@ NOISE_CODE = 8
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\nset numdgt=10\n"
 
 # resistor units (width, length) and the strings made of them
-UNITS = {"069": (0.69, 12.15), "141a": (1.41, 21.72), "141b": (1.41, 22.24), "141q": (1.41, 97.01)}
+UNITS = {"069": (0.69, 12.15), "141a": (1.41, 21.72), "141b": (1.41, 22.24), "141q": (1.41, 96.38)}
 STRINGS = {"rin": ("069", 16), "r2": ("069", 8), "ra": ("141a", 24), "rq": ("141q", 25),
            "rb": ("141b", 13), "rc": ("141b", 13), "rx1": ("141b", 23), "rx2": ("141b", 13)}
 # head split: a second length of each width
-HEAD_PAIRS = {"069": ("069", "069long", 12.15, 24.3), "141": ("141a", "141q", 21.72, 97.01)}
+HEAD_PAIRS = {"069": ("069", "069long", 12.15, 24.3), "141": ("141a", "141q", 21.72, 96.38)}
 
-# MIM units (side in um) in each capacitor, and the accumulated PMOS units
+# MIM units (side in um) in each capacitor
 CAPACITORS = {"c1": {"25": 8}, "c2": {"25": 8}, "ca": {"81": 1}, "cx1": {"25": 6, "781": 1},
-              "cx2": {"25": 4, "213": 1}, "crc": {"268": 1}}
-MIM_SIDES = {"25": 25, "222": 22.2, "213": 21.3, "121": 12.1, "81": 8.1, "781": 7.81, "268": 2.68}
-ACCUMULATION = {"cmos1": 3, "cmos2": 11}
+              "cx2": {"25": 4, "213": 1}, "crc": {"268": 1}, "clead1": {"985": 3}, "clead2": {"985": 11}}
+MIM_SIDES = {"25": 25, "222": 22.2, "213": 21.3, "121": 12.1, "81": 8.1, "781": 7.81, "268": 2.68, "985": 9.85}
 
 # kit mismatch coefficients
 KIT_COEFFICIENTS = {"body": "sw_mm_sky130_fd_pr__res_high_po", "head": "sw_mm_sky130_fd_pr__res_generic_po_head",
@@ -101,7 +100,7 @@ def passives(folder, header, netlist):
     print("model: unit resistors and capacitors", flush=True)
     names = [f"r{unit}_ohm" for unit in ("069", "069long", "141a", "141b", "141q")]
     names += [f"body{unit}_f" for unit in UNITS]
-    names += [f"mim{side}_f" for side in MIM_SIDES] + ["cmos_f"]
+    names += [f"mim{side}_f" for side in MIM_SIDES]
     return measure.read_figures(run_deck("passives.sp", "passives", folder, header, netlist), names)
 
 
@@ -141,8 +140,7 @@ def build_filter(units, bank_nominal, amplifiers, temperature):
                for name, (unit, count) in STRINGS.items()}
     capacitors = {name: sum(count * units[f"mim{side}_f"] for side, count in parts.items())
                   for name, parts in CAPACITORS.items()}
-    accumulation = {name: count * units["cmos_f"] for name, count in ACCUMULATION.items()}
-    return Filter(**strings, **capacitors, **accumulation, bank_transfer=bank_nominal[0], bank_self=bank_nominal[1],
+    return Filter(**strings, **capacitors, bank_transfer=bank_nominal[0], bank_self=bank_nominal[1],
                   otra1=amplifiers["bp"], otra2=amplifiers["lp"], otra3=amplifiers["sum"], temperature=temperature)
 
 

@@ -108,40 +108,41 @@ xc1e n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc1f n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc1g n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc1h n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
-* The OTRA's internal lag does not follow the MIM, so this much of the input-resistance lead
-* comes from accumulated PMOS gate (0.2 pF a unit) on n1, matched by added MIM on the other input.
-xcmos1a vss n1 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, well at vss keeps it accumulated
-xcmos1b vss n1 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos1c vss n1 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+* The lead capacitance on n1 is MIM. Accumulated PMOS gate here grew 2 to 3% with vcm from 1.62 to 1.98 V
+* and widened the band with the supply. MIM follows the capacitor corner instead, so the band falls with
+* code at low C and rises at high C, and the widest and narrowest codes of the window are both code 0.
+xclead1a n1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ lead unit, 0.2 pF
+xclead1b n1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead1c n1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
 * Rz1 makes a lead with Cc1 that grows with res_high_po, as the loop's lag grows toward the high-RC hot end.
 xrz1 comp1 zero1 vss sky130_fd_pr__res_high_po w=1.41 l=31.31 $ Rz1 7.5k, sets the lead at the RC-temperature ends
 xcc1a zero1 vbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 2 pF, Miller, part of C1
 xcc1b zero1 vbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 half
-xrq1 n1 rq1 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ Rq 25 units, 566k, sets BW midway between the high-RC hot and low-RC cold ends
-xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq5 rq4 rq5 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq6 rq5 rq6 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq7 rq6 rq7 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq8 rq7 rq8 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq9 rq8 rq9 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq10 rq9 rq10 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq11 rq10 rq11 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq12 rq11 rq12 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq13 rq12 rq13 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq14 rq13 rq14 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq15 rq14 rq15 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq16 rq15 rq16 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq17 rq16 rq17 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq18 rq17 rq18 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq19 rq18 rq19 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq20 rq19 rq20 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq21 rq20 rq21 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq22 rq21 rq22 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq23 rq22 rq23 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq24 rq23 rq24 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
-xrq25 rq24 fb1 vss sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit
+xrq1 n1 rq1 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ Rq 25 units, 562k, sets BW midway between the high-RC hot and low-RC cold ends
+xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq5 rq4 rq5 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq6 rq5 rq6 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq7 rq6 rq7 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq8 rq7 rq8 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq9 rq8 rq9 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq10 rq9 rq10 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq11 rq10 rq11 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq12 rq11 rq12 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq13 rq12 rq13 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq14 rq13 rq14 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq15 rq14 rq15 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq16 rq15 rq16 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq17 rq16 rq17 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq18 rq17 rq18 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq19 rq18 rq19 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq20 rq19 rq20 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq21 rq20 rq21 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq22 rq21 rq22 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq23 rq22 rq23 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq24 rq23 rq24 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
+xrq25 rq24 fb1 vss sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit
 xrb1 vlp rb1 vss sky130_fd_pr__res_high_po w=1.41 l=22.24 $ Rb 13 units, 70.3k, base f0 with Rc
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=22.24 $ unit
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=22.24 $ unit
@@ -201,19 +202,18 @@ xc2e n2 fb2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc2f n2 fb2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc2g n2 fb2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc2h n2 fb2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
-* The OTRA's internal lag does not follow the MIM, so this much of the input-resistance lead
-* comes from accumulated PMOS gate (0.2 pF a unit) on n2, matched by added MIM on the other input.
-xcmos2a vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, well at vss keeps it accumulated
-xcmos2b vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2c vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2d vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2e vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2f vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2g vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2h vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2i vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2j vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-xcmos2k vss n2 vss vss sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+* lead capacitance on n2, MIM as on n1
+xclead2a n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ lead unit, 0.2 pF
+xclead2b n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2c n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2d n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2e n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2f n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2g n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2h n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2i n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2j n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
+xclead2k n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
 xcc2a comp2 vlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc2 2 pF, Miller, part of C2
 xcc2b comp2 vlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc2 half
 xhold2 n2 fb2 readyb ready vdd vss paltra_reset_switch $ 10 um gates, 10.5 kOhm at ss_cold

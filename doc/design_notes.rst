@@ -67,10 +67,9 @@ Input-resistance cancellation
    and temperature. On OTRA 1 the p input carries about 3.0 pF less than the n input, which cancels the
    part of the summer lag that the input resistance adds (18 ns at tt). On OTRA 2 the p input carries
    about 6.4 pF less, which cancels the lag of the input resistance against each Miller capacitor and the
-   OTRAs' own lag in the loop. The OTRAs' own lag does not follow the MIM, so 2.8 pF of that lead is
-   accumulated PMOS gate (w = 5, l = 5, 0.2 pF a unit, within 2% over process and temperature): 3 units on
-   n1 and 11 on n2. The bank ties every string's far end to ``vcm`` when it is off, so the summing node
-   carries the same conductance at every code and one Ca (136 fF across Ra) cancels the summer lag at
+   OTRAs' own lag in the loop. 2.8 pF of that lead is MIM on the n inputs, 0.2 pF units (9.85 by
+   9.85 um), 3 on n1 and 11 on n2. The bank ties every string's far end to ``vcm`` when it is off, so the
+   summing node carries the same conductance at every code and one Ca (136 fF across Ra) cancels the summer lag at
    every code. A 16 fF MIM across Rc cancels the body lag of Rb and Rc.
 
 Power-down clamps
@@ -310,7 +309,7 @@ The command bench ``model`` (``benches/model.py``) takes every parameter from bl
 corner, through the corner's header and the listed cells:
 
 - ``benches/model/passives.sp``: each resistor unit at 1 Hz and its body capacitance, a second length
-  of each width to split head from body, each MIM unit and the accumulated PMOS unit at 250 kHz;
+  of each width to split head from body, and each MIM unit at 250 kHz;
 - ``benches/model/bank.sp``: the bank's two admittances at 250 kHz at all 16 codes;
 - ``benches/model/otra.sp``: the extracted OTRA in its three positions with the product's compensation
   MIM and loads near the filter's (``otra_positions.spice``), Rm0 at 0.01 Hz, then Z, alpha and the

@@ -82,8 +82,8 @@ class Filter:
     cx1: float
     cx2: float
     crc: float
-    cmos1: float
-    cmos2: float
+    clead1: float
+    clead2: float
     bank_transfer: tuple
     bank_self: tuple
     otra1: Otra
@@ -164,7 +164,7 @@ def network(filter_, code, frequency):
     net.admittance("n1", "vbp", s * filter_.c1)
     net.line("n1", "vbp", filter_.rq)
     net.line("vlp", "n1", filter_.rb)
-    net.admittance("n1", None, s * filter_.cmos1)
+    net.admittance("n1", None, s * filter_.clead1)
     net.otra(filter_.otra1, "p1", "n1", "vbp")
 
     # low-pass integrator, OTRA 2
@@ -173,7 +173,7 @@ def network(filter_, code, frequency):
     net.admittance("p2", None, s * filter_.cx2)
     net.admittance("n2", "vlp", s * filter_.c2)
     net.line("n2", None, filter_.rx2)
-    net.admittance("n2", None, s * filter_.cmos2)
+    net.admittance("n2", None, s * filter_.clead2)
     net.otra(filter_.otra2, "p2", "n2", "vlp")
     return net
 

@@ -23,7 +23,7 @@ def ideal_filter(code_conductance):
     string = lambda units: String(units, UNIT, 0.0)  # noqa: E731
     return Filter(rin=string(16), r2=string(8), ra=string(20), rq=string(90), rb=string(11), rc=string(11),
                   rx1=string(21), rx2=string(11), c1=12e-12, c2=12e-12, ca=0.0, cx1=7e-12, cx2=6e-12, crc=0.0,
-                  cmos1=0.0, cmos2=0.0, bank_transfer=tuple((g, 0.0) for g in code_conductance),
+                  clead1=0.0, clead2=0.0, bank_transfer=tuple((g, 0.0) for g in code_conductance),
                   bank_self=tuple((1e-4, 0.0) for _ in code_conductance), otra1=ideal_otra(), otra2=ideal_otra(),
                   otra3=ideal_otra(), temperature=27.0)
 

@@ -27,11 +27,11 @@ xc1bpe netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1bpf netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1bpg netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc1bph netnbp outbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-rqbp outbp netnbp 566k noisy=0 $ Rq
+rqbp outbp netnbp 562k noisy=0 $ Rq
 rbbp netnbp vcm 70.3k noisy=0 $ Rb from vlp
-xcmosbpa 0 netnbp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 accumulated PMOS units, as in the filter
-xcmosbpb 0 netnbp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmosbpc 0 netnbp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcleadbpa netnbp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 3 lead MIM units, as in the filter
+xcleadbpb netnbp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadbpc netnbp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xrzbp compbp zerobp 0 sky130_fd_pr__res_high_po w=1.41 l=31.31 $ Rz1, as in the filter
 xccbpa zerobp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 half, as in the filter
 xccbpb zerobp outbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc1 half
@@ -62,19 +62,19 @@ xc2lpf netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2lpg netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2lph netnlp outlp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * DC feedback that holds the input offset current, as Rq does for OTRA 1
-rdclp outlp netnlp 566k noisy=0
+rdclp outlp netnlp 562k noisy=0
 rx2lp netnlp vcm 70.3k noisy=0 $ Rx2
-xcmoslpa 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 11 accumulated PMOS units, as in the filter
-xcmoslpb 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslpc 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslpd 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslpe 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslpf 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslpg 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslph 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslpi 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslpj 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcmoslpk 0 netnlp 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcleadlpa netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 11 lead MIM units, as in the filter
+xcleadlpb netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlpc netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlpd netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlpe netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlpf netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlpg netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlph netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlpi netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlpj netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcleadlpk netnlp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcclpa complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc2 half, as in the filter
 xcclpb complp outlp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Cc2 half
 rloadlp outlp vcm 35k noisy=0 $ Rb and the on strings near code 8

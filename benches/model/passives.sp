@@ -17,7 +17,7 @@ vr141b r141btop mid dc 0 ac 1
 xr141b r141btop r141bend 0 sky130_fd_pr__res_high_po w=1.41 l=22.24 $ unit of Rb, Rc, Rx1 and Rx2
 vs141b r141bend mid 0
 vr141q r141qtop mid dc 0 ac 1
-xr141q r141qtop r141qend 0 sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit of Rq
+xr141q r141qtop r141qend 0 sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit of Rq
 vs141q r141qend mid 0
 
 * resistor bodies, both ends driven
@@ -28,7 +28,7 @@ xb141a b141a b141a 0 sky130_fd_pr__res_high_po w=1.41 l=21.72 $ unit of Ra
 vb141b b141b mid dc 0 ac 1
 xb141b b141b b141b 0 sky130_fd_pr__res_high_po w=1.41 l=22.24 $ unit of Rb, Rc, Rx1 and Rx2
 vb141q b141q mid dc 0 ac 1
-xb141q b141q b141q 0 sky130_fd_pr__res_high_po w=1.41 l=97.01 $ unit of Rq
+xb141q b141q b141q 0 sky130_fd_pr__res_high_po w=1.41 l=96.38 $ unit of Rq
 
 * MIM units, top plate driven
 vc25 c25 mid dc 0 ac 1
@@ -45,10 +45,8 @@ vc781 c781 mid dc 0 ac 1
 xc781 c781 mid sky130_fd_pr__cap_mim_m3_1 w=7.81 l=7.81 $ Cx1 trim piece
 vc268 c268 mid dc 0 ac 1
 xc268 c268 mid sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ across Rc
-
-* accumulated PMOS unit, gate at vcm
-vcmos cmos mid dc 0 ac 1
-xcmos 0 cmos 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ accumulated PMOS unit on n1 and n2
+vc985 c985 mid dc 0 ac 1
+xc985 c985 mid sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ lead unit on n1 and n2
 
 .control
 * resistances at 1 Hz
@@ -67,11 +65,9 @@ foreach unit 069 141a 141b 141q
   let c = -im(i(vb$unit))/omega
   echo "body{$unit}_f = $&c"
 end
-foreach unit 25 222 213 121 81 781 268
+foreach unit 25 222 213 121 81 781 268 985
   let c = -im(i(vc$unit))/omega
   echo "mim{$unit}_f = $&c"
 end
-let c = -im(i(vcmos))/omega
-echo "cmos_f = $&c"
 .endc
 .end
