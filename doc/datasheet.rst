@@ -105,10 +105,10 @@ Supply and references
 
 Signal
    Bias vin at vcm. The testbench drives it through 1 kOhm. At the centre frequency the gain from vin
-   to vbp is 6.70909 to 6.77846 dB over the codes (ac, tt). vbp drives the next stage, and every figure holds
+   to vbp is 6.65317 to 6.72075 dB over the codes (ac, tt). vbp drives the next stage, and every figure holds
    with 10 pF in parallel with 100 kOhm to vcm on it, the least load that you may connect. vlp carries
-   2 pF. With 200 mVpp at vbp every OTRA output stays between 0.596683 and 1.22093 V and the THD is
-   -52.1627 dB or better at every corner (thd), so 200 mVpp at vbp is the signal level that this
+   2 pF. With 200 mVpp at vbp every OTRA output stays between 0.596587 and 1.22099 V and the THD is
+   -52.1557 dB or better at every corner (thd), so 200 mVpp at vbp is the signal level that this
    datasheet covers.
 
 Power-down and wake-up
@@ -121,25 +121,25 @@ Power-down and wake-up
    output rows below hold with it. ``ready`` is not a pin.
 
    Allow 3 us after pd falls before you count on the bias and 40 us before you count on the output.
-   At 3 us the supply current is within 0.440086% of its final value at every corner,
-   from 40 us on every OTRA output stays within 2.39944 mV of its final value, and at 40 us
-   the carrier is within 5.90686% of its final amplitude at tt (startup and carrier).
+   At 3 us the supply current is within 0.44017% of its final value at every corner,
+   from 40 us on every OTRA output stays within 2.39757 mV of its final value, and at 40 us
+   the carrier is within 5.80535% of its final amplitude at tt (startup and carrier).
    Every start-up figure was run with the code already set, so set the code before you enable the
    filter.
 
-   While the bias comes up, the supply current peaks at most 1.2643 times its awake value
-   at tt, ss_cold and ff_hot and 1.26007 times at the crossing corners
+   While the bias comes up, the supply current peaks at most 1.26509 times its awake value
+   at tt, ss_cold and ff_hot and 1.25992 times at the crossing corners
    (startup, 20 ns averages). Each OTRA pulls its bias line down with a start-up boost until a
    replica of its sources carries 25 to 57% of its final current, and a second latch feeds its sink
    bias line until a replica sink carries a tenth of a source unit. If the supply ramps up over 10 us
-   with pd held low and the filter is then enabled, the peak is at most 1.00206 times the awake current
-   and the outputs settle within 4.3012 mV from 40 us on (startup_ramp).
+   with pd held low and the filter is then enabled, the peak is at most 1.00208 times the awake current
+   and the outputs settle within 4.25337 mV from 40 us on (startup_ramp).
 
 Trim
    Drive code0 to code3 with static CMOS levels, 0 or vdd. The testbench drives them through 1 kOhm.
-   f0 rises with every code step, by at most 4.1414% a step (4.21199% in the worst of 30
-   mismatch samples), and spans 183.396 to 325.644 kHz at tt. The bandwidth moves by at most
-   3.44069% from its code-8 value over the codes at tt, ss_cold and ff_hot, so you trim f0 alone.
+   f0 rises with every code step, by at most 4.14161% a step (4.21206% in the worst of 30
+   mismatch samples), and spans 183.394 to 325.647 kHz at tt. The bandwidth moves by at most
+   6.1382% from its code-8 value over the codes at tt, ss_cold and ff_hot, so you trim f0 alone.
 
    To pick the code, measure f0 at each of the 16 codes and keep the code whose f0 lies nearest to
    250 kHz. The benches take f0 as the geometric mean of the two -3 dB edges of vbp/vin. Because the
@@ -158,18 +158,18 @@ Supply to output
       * - Corner
         - vdd to vbp
       * - tt
-        - -33.4813 dB
+        - -33.5378 dB
       * - ss_cold
-        - -34.4171 dB
+        - -34.2299 dB
       * - ff_hot
-        - -35.7649 dB
+        - -35.7114 dB
       * - ss_lowrc_cold
-        - -45.8199 dB
+        - -46.6458 dB
       * - ff_highrc_hot
-        - -28.0367 dB
+        - -28.2969 dB
 
    The plot below gives the transfer from 10 kHz to 10 MHz at tt, ss_cold and ff_hot (supply, make
-   test on commit b9b1e58; ``make supply-plot`` redraws it). Keep the ripple on vdd near 250 kHz well below the carrier at
+   test on commit fc37893; ``make supply-plot`` redraws it). Keep the ripple on vdd near 250 kHz well below the carrier at
    vin. A vcm that follows vdd, or code levels taken from a rippling supply, change this transfer and
    were not run.
 
@@ -179,25 +179,25 @@ Plots
 -----
 
 The first four plots and the supply plot above were drawn by ``doc/plots.py`` and
-``doc/supply_plot.py`` from the run folders of ``make test`` on commit b9b1e58 (revision 2 of the
+``doc/supply_plot.py`` from the run folders of ``make test`` on commit fc37893 (revision 2 of the
 OTRA, extracted). ``make datasheet`` runs the same benches and redraws them.
 
-f0 and bandwidth at every code and corner, with the trimmed code circled (ac, make test on commit b9b1e58).
+f0 and bandwidth at every code and corner, with the trimmed code circled (ac, make test on commit fc37893).
 The dashed lines are 250 kHz and 25 kHz, and the dotted lines are 25 kHz +/-30%.
 
 .. image:: paltra_f0_bw.png
 
 The band-pass response vbp/vin at codes 0, 8 and 15 at tt, on transistors (solid) and in the model
-(dashed) (model, tt, make test on commit b9b1e58).
+(dashed) (model, tt, make test on commit fc37893).
 
 .. image:: paltra_response.png
 
-f0 at every code on transistors and in the model, and the model's error (model, make test on commit b9b1e58).
+f0 at every code on transistors and in the model, and the model's error (model, make test on commit fc37893).
 
 .. image:: paltra_model_f0.png
 
 Start-up from power-down at tt with code 8 and no signal: the supply current, both outputs and the
-internal ``ready`` (startup, tt, make test on commit b9b1e58). The dotted lines mark 3 us and 40 us.
+internal ``ready`` (startup, tt, make test on commit fc37893). The dotted lines mark 3 us and 40 us.
 
 .. image:: paltra_startup.png
 
@@ -213,8 +213,9 @@ The rows below are the specification's rows and the rows that the project adds, 
 figure over the corners that it runs at and where that figure falls. ``paltra`` rows run at tt,
 ss_cold and ff_hot unless the limit names a corner, ``crossings`` rows at ss_lowrc_cold and
 ff_highrc_hot, ``otra`` on the drawn cell alone and ``otra_dc`` on the OTRA schematic at all five
-corners. The temperature-end rows also run ss_cold and ff_hot at -40 and 85 C. Every figure is the
-``signoff run`` of ``make test`` on commit b9b1e58, with the extracted OTRA in all three positions
+corners. The temperature-end rows also run ss_cold and ff_hot at -40 and 85 C, and the ac rows of
+``crossings`` also run ss_lowrc_cold at 1.98 V and ff_highrc_hot at 1.62 V. Every figure is the
+``signoff run`` of ``make test`` on commit fc37893, with the extracted OTRA in all three positions
 and the other blocks as schematics. The status reads "on the schematic" because the filter's top
 level is a netlist; the OTRA inside it is the extracted cell in every row but ``otra_dc``.
 
@@ -230,13 +231,13 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - Status
    * - f0 after trim to the best code, error from 250 kHz
      - at most 3
-     - 1.9256
+     - 1.9128
      - %
      - ss_cold
      - met on the schematic
    * - f0 after trim, with mismatch
      - at most 3
-     - 1.1916
+     - 1.1915
      - %
      - tt sample 11
      - met on the schematic
@@ -254,49 +255,49 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - largest f0 step between adjacent codes
      - at most 5
-     - 4.1414
+     - 4.1416
      - %
      - tt
      - met on the schematic
    * - largest f0 step between adjacent codes, with mismatch
      - at most 5
-     - 4.212
+     - 4.2121
      - %
      - tt sample 18
      - met on the schematic
    * - f0 at code 0, typical
      - at most 205
-     - 183.4
+     - 183.39
      - kHz
      - tt
      - met on the schematic
    * - f0 at code 15, typical
      - at least 305
-     - 325.64
+     - 325.65
      - kHz
      - tt
      - met on the schematic
    * - worst -3 dB bandwidth over codes, error from 25 kHz
      - at most 30
-     - 24.205
+     - 22.986
      - %
      - ss_cold
      - met on the schematic
    * - worst -3 dB bandwidth over codes, deviation from the code-8 value
      - at most 10
-     - 3.4407
+     - 6.1382
      - %
      - ff_hot
      - met on the schematic
    * - supply current 3 us after enable, error from its final value
      - at most 5
-     - 0.44009
+     - 0.44017
      - %
      - ss_cold
      - met on the schematic
    * - worst OTRA output deviation from its 100 us value, from 40 us on
      - at most 20
-     - 2.3397
+     - 2.338
      - mV
      - ff_hot
      - met on the schematic
@@ -314,25 +315,25 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - phase margin of OTRA 1 (band-pass) in its filter position
      - at least 55
-     - 89.242
+     - 89.272
      - deg
      - ff_hot
      - met on the schematic
    * - phase margin of OTRA 2 (low-pass) in its filter position
      - at least 55
-     - 80.768
+     - 80.765
      - deg
      - tt
      - met on the schematic
    * - phase margin of OTRA 3 (summer), worst code
      - at least 55
-     - 80.304
+     - 80.308
      - deg
      - ff_hot
      - met on the schematic
    * - THD of the band-pass output, 200 mVpp at f0
      - at most -40
-     - -52.163
+     - -52.156
      - dB
      - ff_hot
      - met on the schematic
@@ -344,13 +345,13 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - highest OTRA output voltage in the THD run
      - at most 1.35
-     - 1.2209
+     - 1.221
      - V
      - ff_hot
      - met on the schematic
    * - lowest OTRA output voltage in the THD run, with mismatch
      - at least 0.45
-     - 0.66587
+     - 0.66586
      - V
      - tt sample 4
      - met on the schematic
@@ -362,19 +363,19 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - carrier over a tone one octave above it, at the band-pass output, enabled at t = 0
      - at least 20
-     - 21.893
+     - 22.003
      - dB
      - ff_hot
      - met on the schematic
    * - carrier amplitude at 40 us after enable, error from its final value
      - at most 10
-     - 5.9069
+     - 5.8053
      - %
      - tt
      - met on the schematic
    * - model against transistors on f0, worst code
      - at most 3
-     - 0.74179
+     - 0.74098
      - %
      - ff_hot
      - met on the schematic
@@ -386,25 +387,25 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic (stretch)
    * - output noise 150 to 400 kHz over centre gain
      - at most 60
-     - 371.36
+     - 386.11
      - uV
      - tt
      - missed on the schematic (stretch)
    * - f0 after trim, passive corner against either temperature end
      - at most 3
-     - 1.9256
+     - 1.9128
      - %
      - ss_cold temp=-40
      - met on the schematic
    * - worst bandwidth error from 25 kHz, passive corner against either temperature end
      - at most 30
-     - 29.92
+     - 27.713
      - %
      - ss_cold temp=85
      - met on the schematic
    * - worst bandwidth deviation from code 8, passive corner against either temperature end
      - at most 10
-     - 3.4407
+     - 6.1382
      - %
      - ff_hot temp=85
      - met on the schematic
@@ -470,13 +471,13 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - transfer from vdd to vbp at the trimmed code's f0
      - at most -30
-     - -33.481
+     - -33.538
      - dB
      - tt
      - met on the schematic
    * - peak supply current after enable over the awake current, from 20 ns averages
      - at most 2
-     - 1.2643
+     - 1.2651
      -
      - ff_hot
      - met on the schematic
@@ -488,19 +489,19 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - worst OTRA output deviation from its 100 us value, from 40 us on, after a 10 us supply ramp with pd low
      - at most 20
-     - 4.3012
+     - 4.2534
      - mV
      - tt
      - met on the schematic
    * - worst OTRA output deviation from 40 us on, with 150 mV put on C1 just after release
      - at most 20
-     - 16.491
+     - 15.727
      - mV
      - ss_cold
      - met on the schematic (stretch)
    * - output noise 150 to 400 kHz over centre gain, revision budget
      - at most 200
-     - 371.36
+     - 386.11
      - uV
      - tt
      - missed on the schematic
@@ -517,7 +518,7 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - Status
    * - f0 after trim to the best code, error from 250 kHz
      - at most 3
-     - 1.9244
+     - 1.9031
      - %
      - ff_highrc_hot
      - met on the schematic
@@ -529,21 +530,93 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - largest f0 step between adjacent codes
      - at most 5
-     - 4.144
+     - 4.1449
      - %
      - ff_highrc_hot
      - met on the schematic
    * - worst -3 dB bandwidth over codes, error from 25 kHz
      - at most 30
-     - 29.667
+     - 28.401
      - %
      - ff_highrc_hot
      - met on the schematic
    * - worst -3 dB bandwidth over codes, deviation from the code-8 value
      - at most 10
-     - 2.123
+     - 4.5197
      - %
      - ss_lowrc_cold
+     - met on the schematic
+   * - f0 after trim to the best code, error from 250 kHz, ss_lowrc_cold at 1.98 V
+     - at most 3
+     - 0.78992
+     - %
+     - ss_lowrc_cold vdd=1.98
+     - met on the schematic
+   * - f0 rises with every code step (1 = yes), ss_lowrc_cold at 1.98 V
+     - at least 1
+     - 1
+     -
+     - ss_lowrc_cold vdd=1.98
+     - met on the schematic
+   * - largest f0 step between adjacent codes, ss_lowrc_cold at 1.98 V
+     - at most 5
+     - 4.1404
+     - %
+     - ss_lowrc_cold vdd=1.98
+     - met on the schematic
+   * - worst -3 dB bandwidth over codes, error from 25 kHz, ss_lowrc_cold at 1.98 V
+     - at most 30
+     - 28.613
+     - %
+     - ss_lowrc_cold vdd=1.98
+     - met on the schematic
+   * - worst -3 dB bandwidth over codes, deviation from the code-8 value, ss_lowrc_cold at 1.98 V
+     - at most 10
+     - 2.5399
+     - %
+     - ss_lowrc_cold vdd=1.98
+     - met on the schematic
+   * - codes of the ac sweep whose operating point needed help, ss_lowrc_cold at 1.98 V
+     - at most 0
+     - 0
+     -
+     - ss_lowrc_cold vdd=1.98
+     - met on the schematic
+   * - f0 after trim to the best code, error from 250 kHz, ff_highrc_hot at 1.62 V
+     - at most 3
+     - 2.0729
+     - %
+     - ff_highrc_hot vdd=1.62
+     - met on the schematic
+   * - f0 rises with every code step (1 = yes), ff_highrc_hot at 1.62 V
+     - at least 1
+     - 1
+     -
+     - ff_highrc_hot vdd=1.62
+     - met on the schematic
+   * - largest f0 step between adjacent codes, ff_highrc_hot at 1.62 V
+     - at most 5
+     - 4.1401
+     - %
+     - ff_highrc_hot vdd=1.62
+     - met on the schematic
+   * - worst -3 dB bandwidth over codes, error from 25 kHz, ff_highrc_hot at 1.62 V
+     - at most 30
+     - 28.638
+     - %
+     - ff_highrc_hot vdd=1.62
+     - met on the schematic
+   * - worst -3 dB bandwidth over codes, deviation from the code-8 value, ff_highrc_hot at 1.62 V
+     - at most 10
+     - 1.4772
+     - %
+     - ff_highrc_hot vdd=1.62
+     - met on the schematic
+   * - codes of the ac sweep whose operating point needed help, ff_highrc_hot at 1.62 V
+     - at most 0
+     - 0
+     -
+     - ff_highrc_hot vdd=1.62
      - met on the schematic
    * - codes of the ac sweep whose operating point needed ngspice's transient fallback or missed its check
      - at most 0
@@ -559,7 +632,7 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - peak supply current after enable over the awake current, from 20 ns averages
      - at most 2
-     - 1.2601
+     - 1.2599
      -
      - ss_lowrc_cold
      - met on the schematic
@@ -571,37 +644,37 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - worst OTRA output deviation from its 100 us value, from 40 us on
      - at most 20
-     - 2.3994
+     - 2.3976
      - mV
      - ff_highrc_hot
      - met on the schematic
    * - phase margin of OTRA 1 in its filter position
      - at least 55
-     - 89.851
+     - 89.846
      - deg
      - ss_lowrc_cold
      - met on the schematic
    * - phase margin of OTRA 2 in its filter position
      - at least 55
-     - 79.605
+     - 79.493
      - deg
      - ss_lowrc_cold
      - met on the schematic
    * - phase margin of OTRA 3, worst code
      - at least 55
-     - 79.636
+     - 79.64
      - deg
      - ss_lowrc_cold
      - met on the schematic
    * - THD of the band-pass output, 200 mVpp at f0
      - at most -40
-     - -53.294
+     - -53.211
      - dB
      - ss_lowrc_cold
      - met on the schematic
    * - lowest OTRA output voltage in the THD run
      - at least 0.45
-     - 0.59668
+     - 0.59659
      - V
      - ss_lowrc_cold
      - met on the schematic
@@ -613,13 +686,13 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
      - met on the schematic
    * - carrier over a tone one octave above it, at the band-pass output, enabled at t = 0
      - at least 20
-     - 21.295
+     - 21.358
      - dB
      - ss_lowrc_cold
      - met on the schematic
    * - transfer from vdd to vbp at the trimmed code's f0
      - at most -30
-     - -28.037
+     - -28.297
      - dB
      - ff_highrc_hot
      - missed on the schematic
@@ -667,14 +740,14 @@ level is a netlist; the OTRA inside it is the extracted cell in every row but ``
 Unmet rows
 ----------
 
-The transfer from vdd to vbp misses its -30 dB row at ff_highrc_hot (-28.0367 dB). The other four
+The transfer from vdd to vbp misses its -30 dB row at ff_highrc_hot (-28.2969 dB). The other four
 corners meet it. The design review traces the miss to two paths that cancel at one end of the
 corners and add at the other: an imbalance of vdd-following capacitance between the two inputs of
 each OTRA and the band narrowed by the load on vbp. The otra bench prints the integrator's equivalent
 input current per volt of vdd so that the two can be separated, and the miss stays open in
 ``signoff/pending``.
 
-The input-referred noise over 150 to 400 kHz is 371.361 uVrms at tt against the project's 200 uVrms
+The input-referred noise over 150 to 400 kHz is 386.107 uVrms at tt against the project's 200 uVrms
 and the specification's 60 uVrms stretch row. The current-differencing mirror, the class-A input
 sources and the sinks of the conveyor give most of it, and the noise bench prints each group's share.
 
@@ -683,8 +756,9 @@ The release timer raises ``ready`` before the low-pass OTRA's sink bias line has
 0.1 us margin (``make release``, commit 37af287). The start-up and output rows above hold with that
 release.
 
-The bandwidth meets its 30% row at every corner and at both temperature ends, but with less than
-0.4% to spare where high R and C meet 85 C and where low R and C meet -40 C. Three aims of that work
+The bandwidth meets its 30% row at every corner, at both temperature ends and at both supply ends
+of the crossings. Its narrowest end is ff_highrc_hot at 1.62 V (28.6376%) and its widest ss_lowrc_cold
+at 1.98 V (28.6132%) (ac, ``make test`` on commit fc37893). Three aims of that work
 are not met and are listed in ``signoff/pending``: a flat bandwidth over the codes with ideal OTRAs,
 the OTRAs' own lag balanced between the cold and hot ends, and the mismatch spread of the bandwidth
 halved.
@@ -695,7 +769,7 @@ Model
 The Python model of the filter (``model/paltra_model.py``) takes its parameters from block
 simulations at the same corner: the unit resistors and capacitors, the trim bank at every code and the
 extracted OTRA in its three positions. The model bench compares it with the transistors at all 16
-codes (model, ``make test`` on commit b9b1e58):
+codes (model, ``make test`` on commit fc37893):
 
 .. list-table::
    :header-rows: 1
@@ -705,24 +779,24 @@ codes (model, ``make test`` on commit b9b1e58):
      - ss_cold
      - ff_hot
    * - model against transistors on f0, worst code
-     - 0.507918%
-     - 0.440636%
-     - 0.741788%
+     - 0.507955%
+     - 0.439891%
+     - 0.740975%
    * - draws of 200 that trim within 3% of 250 kHz
      - 100%
      - 100%
      - 100%
    * - input noise over 150 to 400 kHz at code 8, estimate
-     - 436.908 uVrms
-     - 416.25 uVrms
-     - 442.897 uVrms
+     - 438.245 uVrms
+     - 421.076 uVrms
+     - 437.32 uVrms
 
 The draws move each resistor string by the kit's Pelgrom coefficients (0.91% a unit for the 0.69 um
 unit, 0.19 to 0.45% for the 1.41 um units) and each MIM unit likewise, and take the bank and the
 OTRAs from 30 fixed-seed mismatch samples of their own block benches. The OTRA samples give a sigma
 of 0.7384% on the p-path gain alpha at tt. The model's noise estimate counts the
 resistors' thermal noise and each OTRA's input current noise. It stands beside the noise bench's
-``.noise`` figure of 371.361 uVrms at tt, which also counts the bias block, the switches and the
+``.noise`` figure of 386.107 uVrms at tt, which also counts the bias block, the switches and the
 fixture.
 
 Mismatch sweep on transistors

@@ -330,9 +330,8 @@ Mismatch
    mismatch models switched on (seeds 1 to 30), and each draw picks one sample for the bank and one
    for each OTRA position. The OTRA's input offset from those samples is 1.35 to 1.89 mV (one sigma)
    over the positions and corners. An offset does not move f0 in the linear model, but the p-path
-   gain, its lag and the pin admittances of the same samples do. The Miller capacitors, the
-   accumulated PMOS capacitors and the wire estimates are taken at their nominal values. The 200
-   draws use a fixed seed (7).
+   gain, its lag and the pin admittances of the same samples do. The Miller capacitors and the wire
+   estimates are taken at their nominal values. The 200 draws use a fixed seed (7).
 
 Noise
    The estimate adds the thermal noise of every string (4kT/R), of the bank (4kT Re Y) and each OTRA's
@@ -529,6 +528,36 @@ Bandwidth at the crossings
    the cell before the sink-bias latch, gave 29.776%, 28.0476%, 29.9408% and 29.9112% (ac, commit
    60a659f). Each change to the cell since has moved the band by a fraction of a percent, and the Rq
    unit was set again after each.
+
+Bandwidth at the other supply end
+   The crossing corners pair low R and C with 1.62 V and high R and C with 1.98 V. At the other supply
+   end of each the bandwidth row missed: 31.5756% at ss_lowrc_cold and 1.98 V and 30.7632% at
+   ff_highrc_hot and 1.62 V (ac, commit 770b225). The band widened with the supply, most at the high
+   codes. With the ideal OTRA of the share bench in all three positions it moved by under 0.1% (a copy
+   of the ac deck at ss_lowrc_cold, commit f5de9b3), so the supply term lay in the OTRA positions. Two
+   parts of it were found. The accumulated PMOS capacitors that made the input-resistance lead on n1
+   and n2 gain 2.1 to 3.0% as vcm moves from 0.81 to 0.99 V (a C-V sweep of one unit at ss with low R
+   and C and -40 C and at ff with high R and C and 85 C), so the lead grew with the supply. At ss and
+   -40 C the input sources also sit 0.167 V below vdd at 1.62 V, close to triode (operating point of
+   the OTRA schematic in the integrator position), which adds lag at the low supply only.
+
+   MIM now makes that lead, 0.2 pF units with 3 on n1 and 11 on n2. It does not move with the supply, and
+   it follows the capacitor corner as C1 does, so the band falls with code at low C and rises with code
+   at high C. The widest and the narrowest code of the window are then code 0 at both ends, where the
+   OTRAs' lag counts least. The Rq unit is 0.65% shorter (96.38 um) to centre the band. The bandwidth
+   row then holds at both supply ends of both crossings: 28.6132% at ss_lowrc_cold and 1.98 V, 27.2708%
+   at 1.62 V, 28.6376% at ff_highrc_hot and 1.62 V and 28.4008% at 1.98 V (ac, ``make test`` on commit
+   fc37893). The MIM has no DC path, and two codes at ff_highrc_hot and 1.62 V first reached their
+   operating point only by the transient fallback (ac, on the working tree of commit 770b225 with the MIM
+   lead), so the power-on steering now also sets the OTRA inputs. The same ``make test`` gives 386.107
+   uVrms of input noise at tt and -28.2969 dB from vdd to vbp at ff_highrc_hot, two listed misses that
+   were 371.361 uVrms and -28.0367 dB on commit b9b1e58.
+
+   A trial that lowered ``pcas`` (``xppcas`` 0.5 by 2 um) gave the sources 0.27 V at ss, -40 C and 1.62 V
+   and narrowed the supply term at ss_lowrc_cold, where code 15 went from 32.2311 kHz at 1.62 V to
+   32.834 kHz at 1.98 V against 31.2857 and 32.8489 kHz before. On its own it also widened the band at
+   1.62 V and left 31.5392% at ss_lowrc_cold and 1.98 V and 30.5804% at ff_highrc_hot and
+   1.62 V (ac, on the working tree of commit f5de9b3 with the trial), and it was not kept.
 
 Release spread wider than its window
    The C times vdd ramp released between 1.98 and 2.94 us over process, MIM, supply and temperature (a grid

@@ -419,3 +419,9 @@ it yet, and its last column names the run that will.
        ``startup_ramp`` ramps vdd from 0 in 10 us with pd low, then enables: ramp_idd_peak 1.0022 at
        worst (ss_cold) and ramp_out_settle 4.61084 mV at worst (tt) (startup_ramp, commit 62a425f),
        and the rows run in ``make test``.
+   * - 34
+     - Each crossing corner met the bandwidth row only at its own supply end (31.5756% at
+       ss_lowrc_cold, 1.98 V).
+     - minor
+     - MIM replaces the accumulated PMOS lead capacitors, Rq unit 96.38 um.
+     - crossing_bw_abs_high_supply and _low_supply: 28.6132%, 28.6376% (``make test``, fc37893).

@@ -42,7 +42,7 @@ PALTRA, the supply-to-output transfer, every row with its figure, corner and run
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` on commit b9b1e58: the filter's
+Every figure below comes from the `signoff run` of `make test` on commit fc37893: the filter's
 configuration (`signoff/paltra.toml`) at the three locked corners with 30 mismatch samples for ac and
 10 for thd at tt, and the crossing configuration (`signoff/crossings.toml`) at ss with low R and C at
 1.62 V and -40 C (ss_lowrc_cold) and ff with high R and C at 1.98 V and 85 C (ff_highrc_hot). Each comes
@@ -51,36 +51,38 @@ from the extracted OTRA with the other blocks as schematics, and vbp carries 10 
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowrc_cold | ff_highrc_hot |
 |---|---|---|---|---|---|---|
-| f0 after trim, error | <= 3% | 0.197027% | 1.9256% | 1.01944% | 0.400204% | 1.92437% |
+| f0 after trim, error | <= 3% | 0.196939% | 1.91281% | 1.00427% | 0.389334% | 1.90309% |
 | f0 rises with code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 |
-| largest f0 step | <= 5% | 4.1414% | 4.12711% | 4.13835% | 4.11724% | 4.144% |
-| bandwidth, worst error from 25 kHz | <= 30% | 6.3312% | 24.2052% | 18.6952% | 28.2132% | 29.6672% |
-| bandwidth, worst deviation from code 8 | <= 10% | 0.711048% | 0.841985% | 3.44069% | 2.12299% | 0.772009% |
+| largest f0 step | <= 5% | 4.14161% | 4.12776% | 4.13754% | 4.11652% | 4.14486% |
+| bandwidth, worst error from 25 kHz | <= 30% | 5.728% | 22.9864% | 17.6344% | 27.2708% | 28.4008% |
+| bandwidth, worst deviation from code 8 | <= 10% | 0.716988% | 1.68912% | 6.1382% | 4.51965% | 1.77789% |
 | codes whose operating point needed help | 0 (project) | 0 | 0 | 0 | 0 | 0 |
-| supply current at 3 us, error from final | <= 5% | 0.412811% | 0.440086% | 0.390527% | 0.0608937% | 0.420222% |
-| OTRA outputs from 40 us, worst deviation | <= 20 mV | 2.28654 mV | 2.2324 mV | 2.33969 mV | 2.20932 mV | 2.39944 mV |
-| peak supply current after enable, over awake | <= 2 (project) | 1.26045 | 1.26115 | 1.2643 | 1.26007 | 1.2384 |
-| phase margin, OTRA 1 | >= 55 deg | 95.5961 | 98.3639 | 89.2424 | 89.8508 | 100.294 |
-| phase margin, OTRA 2 | >= 55 deg | 80.7682 | 81.1256 | 80.8073 | 79.605 | 81.9774 |
-| phase margin, OTRA 3 | >= 55 deg | 81.5195 | 82.2943 | 80.3043 | 79.636 | 82.6284 |
-| THD, 200 mVpp at vbp, code 15 | <= -40 dB | -56.1575 dB | -60.1361 dB | -52.1627 dB | -53.2939 dB | -58.7867 dB |
-| lowest OTRA output | >= 0.45 V | 0.685665 V | 0.597086 V | 0.775319 V | 0.596683 V | 0.77605 V |
-| highest OTRA output | <= 1.35 V | 1.13007 V | 1.03978 V | 1.22093 V | 1.041 V | 1.21985 V |
-| carrier over the 500 kHz tone | >= 20 dB | 24.1323 dB | 25.088 dB | 21.893 dB | 21.2947 dB | 25.5822 dB |
-| vdd to vbp at the trimmed code's f0 | <= -30 dB (project) | -33.4813 dB | -34.4171 dB | -35.7649 dB | -45.8199 dB | -28.0367 dB (unmet) |
-| f0 at code 0 | <= 205 kHz at tt | 183.396 kHz | | | | |
-| f0 at code 15 | >= 305 kHz at tt | 325.644 kHz | | | | |
+| supply current at 3 us, error from final | <= 5% | 0.412811% | 0.44017% | 0.390568% | 0.0606418% | 0.420222% |
+| OTRA outputs from 40 us, worst deviation | <= 20 mV | 2.28666 mV | 2.23089 mV | 2.33795 mV | 2.20642 mV | 2.39757 mV |
+| peak supply current after enable, over awake | <= 2 (project) | 1.26049 | 1.26056 | 1.26509 | 1.25992 | 1.23827 |
+| phase margin, OTRA 1 | >= 55 deg | 95.5917 | 98.469 | 89.2715 | 89.8455 | 100.282 |
+| phase margin, OTRA 2 | >= 55 deg | 80.7649 | 81.0716 | 80.772 | 79.4928 | 81.8743 |
+| phase margin, OTRA 3 | >= 55 deg | 81.5195 | 82.2917 | 80.3082 | 79.6399 | 82.6254 |
+| THD, 200 mVpp at vbp, code 15 | <= -40 dB | -56.3757 dB | -59.5518 dB | -52.1557 dB | -53.211 dB | -58.996 dB |
+| lowest OTRA output | >= 0.45 V | 0.68565 V | 0.597091 V | 0.775195 V | 0.596587 V | 0.776072 V |
+| highest OTRA output | <= 1.35 V | 1.13008 V | 1.03981 V | 1.22099 V | 1.04103 V | 1.21986 V |
+| carrier over the 500 kHz tone | >= 20 dB | 24.075 dB | 24.8603 dB | 22.0029 dB | 21.3579 dB | 25.3038 dB |
+| vdd to vbp at the trimmed code's f0 | <= -30 dB (project) | -33.5378 dB | -34.2299 dB | -35.7114 dB | -46.6458 dB | -28.2969 dB (unmet) |
+| f0 at code 0 | <= 205 kHz at tt | 183.394 kHz | | | | |
+| f0 at code 15 | >= 305 kHz at tt | 325.647 kHz | | | | |
 | supply current awake | <= 300 uA at tt | 243.574 uA | | | | |
 | supply current asleep | <= 1 uA at ff_hot | | | 0.00158944 uA | | |
-| carrier at 40 us, error from final | <= 10% at tt | 5.90686% | | | | |
-| input noise, 150 to 400 kHz | <= 200 uVrms at tt (project) | 371.361 uVrms (unmet) | | | | |
-| input noise, 150 to 400 kHz (stretch) | <= 60 uVrms at tt | 371.361 uVrms (unmet) | | | | |
+| carrier at 40 us, error from final | <= 10% at tt | 5.80535% | | | | |
+| input noise, 150 to 400 kHz | <= 200 uVrms at tt (project) | 386.107 uVrms (unmet) | | | | |
+| input noise, 150 to 400 kHz (stretch) | <= 60 uVrms at tt | 386.107 uVrms (unmet) | | | | |
 
 The bandwidth rows also run ss_cold at 85 C and ff_hot at -40 C, where the passives' temperature
-coefficient adds to their corner: 29.9196% and 29.874% against 30% (ac, same run). These two and
-ff_highrc_hot are the ends of the bandwidth window, and they hold with less than 0.4% to spare. A
-supply ramp of 10 us with pd held low, then enable, peaks at 1.00206 times the awake current at worst
-and settles the outputs within 4.3012 mV from 40 us on (startup_ramp, same run).
+coefficient adds to their corner: 27.7132% and 26.9544% against 30% (ac, same run). The ac rows of the
+crossings also run at the supply end that each does not pair with, where the band is widest and
+narrowest: 28.6132% at ss_lowrc_cold and 1.98 V and 28.6376% at ff_highrc_hot and 1.62 V (ac, same
+run). These two are the ends of the bandwidth window. A supply ramp of 10 us with pd held low, then
+enable, peaks at 1.00208 times the awake current at worst and settles the outputs within 4.25337 mV
+from 40 us on (startup_ramp, same run).
 
 | OTRA row (otra bench, each OTRA alone) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -89,20 +91,20 @@ and settles the outputs within 4.3012 mV from 40 us on (startup_ramp, same run).
 | input level against vdd at 250 kHz | <= 0.3% (project) | 0.184824% | 0.261251% | 0.201966% |
 | p-path lag | <= 1.5 ns (project) | 1.30661 ns | 1.3952 ns | 1.24679 ns |
 | lag that the 10 pF and 100 kOhm load leaves after Rz1's lead | <= 1.0 ns (project) | -0.43982 ns | -1.4327 ns | 0.523133 ns |
-| equivalent input current per volt of vdd, integrator (no row) |  | 49.1298 nA/V | 62.0217 nA/V | 45.9944 nA/V |
+| equivalent input current per volt of vdd, integrator (no row) | | 49.1298 nA/V | 62.0217 nA/V | 45.9944 nA/V |
 | phase margin in the summer position | >= 55 deg | 77.483 | 81.6989 | 71.57 |
 | sigma of alpha over the model's OTRA samples | <= 1.5% at tt (project) | 0.7384% | | |
 | headroom, worst vds - vdsat (schematic) | >= 50 mV | 136.848 mV | 87.2299 mV | 78.0653 mV |
 
 | Mismatch row (tt) | Limit | Worst sample |
 |---|---|---|
-| f0 after trim, 30 samples | <= 3% | 1.19163% |
+| f0 after trim, 30 samples | <= 3% | 1.19152% |
 | f0 rises with code, 30 samples (1 = all) | 1 | 1.0 |
-| largest f0 step, 30 samples | <= 5% | 4.21199% |
-| lowest / highest OTRA output, 10 samples | 0.45 to 1.35 V | 0.665872 / 1.15568 V |
+| largest f0 step, 30 samples | <= 5% | 4.21206% |
+| lowest / highest OTRA output, 10 samples | 0.45 to 1.35 V | 0.665859 / 1.15571 V |
 
-Over the same 30 ac samples the bandwidth at code 8 runs from 22.7877 to 24.359 kHz about its nominal
-23.5849 kHz, -3.38% to +3.28% (ac, tt, same run), against -4.15% to +3.49% on commit 1b8e247.
+Over the same 30 ac samples the bandwidth at code 8 runs from 22.9405 to 24.5128 kHz about its nominal
+23.7382 kHz, -3.36% to +3.26% (ac, tt, same run), against -4.15% to +3.49% on commit 1b8e247.
 The issue's aim of half that spread is not met, and the devices that move it have not yet been
 looked for.
 
@@ -112,9 +114,9 @@ none failed, all 200 rose with every code and trimmed within 3%, the worst trimm
 
 Two rows of `make test`, the noise stretch row and one row of `make release` are unmet and listed in
 `signoff/pending` with their figures. The transfer from vdd to vbp misses -30 dB at ff_highrc_hot
-(-28.0367 dB). The design review points to an imbalance of vdd-following capacitance between the
+(-28.2969 dB). The design review points to an imbalance of vdd-following capacitance between the
 OTRA's two inputs and to the band narrowed by the load, and the otra bench now prints the
-integrator's equivalent input current per volt of vdd to separate them. The input noise is 371.361
+integrator's equivalent input current per volt of vdd to separate them. The input noise is 386.107
 uVrms at tt against the project's 200 uVrms, after two recorded attempts on a recorded baseline, and
 against the specification's 60 uVrms stretch row. `make release` (commit 37af287) finds the release
 before the low-pass OTRA's sink bias settles in 55 of 81 combinations (-0.392 us at ss_low, 27 C and
@@ -127,23 +129,23 @@ The drawn OTRA has its own configuration (`signoff/otra.toml`), which signs off 
 KLayout's and Magic's rules, an LVS match, a planted layout fault that LVS catches, and its phase
 margin in the summer position. The cell is 77.59 by 62.52 um (4851 um2, `make layout` on commit b9b1e58), so three take 0.0146 mm2
 against the 0.015 mm2 budget. A second run of the startup bench puts 1.8 pC on C1 0.1 us after the
-release and prints the worst output deviation from 40 us on (16.4905 mV worst, at ss_cold,
+release and prints the worst output deviation from 40 us on (15.7271 mV worst, at ss_cold,
 limit 20 mV). Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ### Model
 
 The Python model (`model/paltra_model.py`) takes its parameters from block simulations at each corner
-and is held to the transistors by the command bench `model` (in `make test` on commit b9b1e58): the
+and is held to the transistors by the command bench `model` (in `make test` on commit fc37893): the
 unit resistors and capacitors, the bank at 16 codes and the extracted OTRA in its three positions, then
 the filter's ac at 16 codes with the extracted OTRA.
 
 | Row | Limit | tt | ss_cold | ff_hot | Comes from |
 |---|---|---|---|---|---|
-| model against transistors on f0, worst code | <= 3% | 0.507918% | 0.440636% | 0.741788% | model and extracted OTRA |
+| model against transistors on f0, worst code | <= 3% | 0.507955% | 0.439891% | 0.740975% | model and extracted OTRA |
 | draws of 200 that trim within 3% (stretch) | >= 99% | 100% | 100% | 100% | model |
-| input noise, 150 to 400 kHz, estimate | | 436.908 uVrms | 416.25 uVrms | 442.897 uVrms | model |
+| input noise, 150 to 400 kHz, estimate | | 438.245 uVrms | 421.076 uVrms | 437.32 uVrms | model |
 
-The noise estimate stands beside the noise bench's `.noise` figure of 371.361 uVrms at
+The noise estimate stands beside the noise bench's `.noise` figure of 386.107 uVrms at
 tt. How the model is built and where each mismatch coefficient comes from is in the design notes.
 
 ## Pins
@@ -157,7 +159,7 @@ tt. How the model is built and where each mismatch coefficient comes from is in 
 | pd | input | 1 puts the IP to sleep |
 | code0 to code3 | input | static CMOS trim code, code3 is the most significant bit |
 | vin | input | filter input, biased at vcm |
-| vbp | output | band-pass output, the product output, centre gain 6.70909 to 6.77846 dB over the codes (ac, tt, make test on commit b9b1e58); drives at least 10 pF in parallel with 100 kOhm to vcm |
+| vbp | output | band-pass output, the product output, centre gain 6.65317 to 6.72075 dB over the codes (ac, tt, make test on commit fc37893); drives at least 10 pF in parallel with 100 kOhm to vcm |
 | vlp | output | low-pass output, brought out for test |
 
 ## Use
@@ -205,9 +207,9 @@ make test
 `make test` prints `signoff/pending`, runs pytest on the measurement code, draws the OTRA and then runs
 `signoff run` on each configuration. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. While items stay in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
-The whole of `.ci/run` took 1811 s (30 min 11 s) on 8 cores in a clean clone of commit b9b1e58
-with an empty HOME, of which the filter's configuration took 934 s in its spec check and 218 s in its
-faults; this is just over the specification's 30-minute aim.
+The whole of `.ci/run` took 3001 s (50 min 1 s) on 8 cores in a clean clone of commit fc37893
+with an empty HOME, of which the filter's configuration took 1490 s in its spec check and 325 s in its
+faults and the drawn OTRA's 890 s in its spec check. That is over the specification's 30-minute aim.
 
 To run one bench at one corner while you work:
 
