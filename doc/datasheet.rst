@@ -106,7 +106,8 @@ Supply and references
 Signal
    Bias vin at vcm. The testbench drives it through 1 kOhm. At the centre frequency the gain from vin
    to vbp is 6.65317 to 6.72075 dB over the codes (ac, tt). vbp drives the next stage, and every figure holds
-   with 10 pF in parallel with 100 kOhm to vcm on it, the least load that you may connect. vlp carries
+   with 10 pF in parallel with 100 kOhm to vcm on it, and with that load only. A heavier load narrows the
+   band and fails the 30% bandwidth row at ff_highrc_hot, and a lighter one widens it. vlp carries
    2 pF. With 200 mVpp at vbp every OTRA output stays between 0.596587 and 1.22099 V and the THD is
    -52.1557 dB or better at every corner (thd), so 200 mVpp at vbp is the signal level that this
    datasheet covers.
@@ -142,9 +143,11 @@ Trim
    6.1382% from its code-8 value over the codes at tt, ss_cold and ff_hot, so you trim f0 alone.
 
    To pick the code, measure f0 at each of the 16 codes and keep the code whose f0 lies nearest to
-   250 kHz. The benches take f0 as the geometric mean of the two -3 dB edges of vbp/vin. Because the
-   largest step is about 4.1%, the nearest code lands within about 2.1% of 250 kHz wherever 250 kHz
-   lies inside the span. The trimmed code is 8 at tt, 13 at ss_cold, 2 at ff_hot, 0 at ss_lowrc_cold and 15 at
+   250 kHz. The code holds f0 within 3% only near the supply and temperature at which you pick it. f0 at
+   a fixed code falls as the temperature rises, and a code picked at 1.8 V and 27 C fails the 3% window
+   at the temperature ends, so pick the code at the temperature of use. The benches take f0 as the
+   geometric mean of the two -3 dB edges of vbp/vin. Because the largest step is about 4.1%, the
+   nearest code lands within about 2.1% of 250 kHz wherever 250 kHz lies inside the span. The trimmed code is 8 at tt, 13 at ss_cold, 2 at ff_hot, 0 at ss_lowrc_cold and 15 at
    ff_highrc_hot (ac), so the crossings use the whole range of the bank.
 
 Supply to output

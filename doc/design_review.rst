@@ -425,3 +425,9 @@ it yet, and its last column names the run that will.
      - minor
      - MIM replaces the accumulated PMOS lead capacitors, Rq unit 96.38 um.
      - crossing_bw_abs_high_supply and _low_supply: 28.6132%, 28.6376% (``make test``, fc37893).
+   * - 35
+     - The documents implied that a trim at 27 C holds over temperature and that vbp takes any heavier
+       load.
+     - minor
+     - The datasheet and README say when to trim and that the figures hold with the one vbp load.
+     - No run, documents only.

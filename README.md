@@ -51,7 +51,7 @@ from the extracted OTRA with the other blocks as schematics, and vbp carries 10 
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowrc_cold | ff_highrc_hot |
 |---|---|---|---|---|---|---|
-| f0 after trim, error | <= 3% | 0.196939% | 1.91281% | 1.00427% | 0.389334% | 1.90309% |
+| f0 after trim at that corner, error | <= 3% | 0.196939% | 1.91281% | 1.00427% | 0.389334% | 1.90309% |
 | f0 rises with code (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 |
 | largest f0 step | <= 5% | 4.14161% | 4.12776% | 4.13754% | 4.11652% | 4.14486% |
 | bandwidth, worst error from 25 kHz | <= 30% | 5.728% | 22.9864% | 17.6344% | 27.2708% | 28.4008% |
@@ -159,7 +159,7 @@ tt. How the model is built and where each mismatch coefficient comes from is in 
 | pd | input | 1 puts the IP to sleep |
 | code0 to code3 | input | static CMOS trim code, code3 is the most significant bit |
 | vin | input | filter input, biased at vcm |
-| vbp | output | band-pass output, the product output, centre gain 6.65317 to 6.72075 dB over the codes (ac, tt, make test on commit fc37893); drives at least 10 pF in parallel with 100 kOhm to vcm |
+| vbp | output | band-pass output, the product output, centre gain 6.65317 to 6.72075 dB over the codes (ac, tt, make test on commit fc37893); specified with 10 pF in parallel with 100 kOhm to vcm, and with that load only |
 | vlp | output | low-pass output, brought out for test |
 
 ## Use
