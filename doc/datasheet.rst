@@ -115,8 +115,8 @@ Signal
 Power-down and wake-up
    Drive pd high to put PALTRA to sleep. The bias block cuts every OTRA branch, and switches hold the
    two integrating capacitors discharged. The supply current is then 0.00158944 uA at ff_hot
-   (sleep). Drive pd low to enable the filter. An internal release timer raises ``ready`` 1.77061 to 2.3981 us
-   after enable over process, MIM, supply and temperature (``make release``, commit 37af287), which
+   (sleep). Drive pd low to enable the filter. An internal release timer raises ``ready`` 1.77053 to 2.3972 us
+   after enable over process, MIM, supply and temperature (``make release``, commit fc37893), which
    opens the discharge switches so the resonator starts from rest. In 55 of those 81 combinations the
    sink bias line of the low-pass OTRA is still settling when ``ready`` rises (see Unmet rows); the
    output rows below hold with it. ``ready`` is not a pin.
@@ -755,8 +755,8 @@ and the specification's 60 uVrms stretch row. The current-differencing mirror, t
 sources and the sinks of the conveyor give most of it, and the noise bench prints each group's share.
 
 The release timer raises ``ready`` before the low-pass OTRA's sink bias line has settled in 55 of the
-81 combinations of ``make release``, by up to 0.392 us at ss_low, 27 C and 1.62 V against the row's
-0.1 us margin (``make release``, commit 37af287). The start-up and output rows above hold with that
+81 combinations of ``make release``, by up to 0.39333 us at ss_low, 27 C and 1.62 V against the row's
+0.1 us margin (``make release``, commit fc37893). The start-up and output rows above hold with that
 release.
 
 The bandwidth meets its 30% row at every corner, at both temperature ends and at both supply ends

@@ -479,6 +479,7 @@ Bandwidth slope followed the MIM corner
    (ac). 2.8 pF of that lead moved into PMOS accumulation capacitors, which hold within 2%. Their
    capacitance on n1 and n2 also enlarged the lag of the input resistance against the Miller
    capacitors and narrowed the bandwidth by 9.45% at code 15 (ac, tt), so Cx2 was lowered by 0.57 pF.
+   With Rz1 in the filter that lead is MIM again (see Bandwidth at the other supply end).
 
 Base f0 over the span
    f0 at code 0 first landed at 186.2 kHz, over the 184.5 kHz that the trim span needs (ac, tt),
@@ -551,7 +552,9 @@ Bandwidth at the other supply end
    operating point only by the transient fallback (ac, on the working tree of commit 770b225 with the MIM
    lead), so the power-on steering now also sets the OTRA inputs. The same ``make test`` gives 386.107
    uVrms of input noise at tt and -28.2969 dB from vdd to vbp at ff_highrc_hot, two listed misses that
-   were 371.361 uVrms and -28.0367 dB on commit b9b1e58.
+   were 371.361 uVrms and -28.0367 dB on commit b9b1e58. ``make release`` on commit fc37893 puts the
+   release -0.39333 us after the bias settles at worst, with 55 of 81 combinations outside, against
+   -0.392 us on commit 37af287.
 
    A trial that lowered ``pcas`` (``xppcas`` 0.5 by 2 um) gave the sources 0.27 V at ss, -40 C and 1.62 V
    and narrowed the supply term at ss_lowrc_cold, where code 15 went from 32.2311 kHz at 1.62 V to

@@ -118,8 +118,8 @@ Two rows of `make test`, the noise stretch row and one row of `make release` are
 OTRA's two inputs and to the band narrowed by the load, and the otra bench now prints the
 integrator's equivalent input current per volt of vdd to separate them. The input noise is 386.107
 uVrms at tt against the project's 200 uVrms, after two recorded attempts on a recorded baseline, and
-against the specification's 60 uVrms stretch row. `make release` (commit 37af287) finds the release
-before the low-pass OTRA's sink bias settles in 55 of 81 combinations (-0.392 us at ss_low, 27 C and
+against the specification's 60 uVrms stretch row. `make release` (commit fc37893) finds the release
+before the low-pass OTRA's sink bias settles in 55 of 81 combinations (-0.39333 us at ss_low, 27 C and
 1.62 V against 0.1 us), with every OTRA bias line watched. The list also holds three aims of the
 bandwidth work that are not met: a flat bandwidth over the codes with ideal OTRAs, the OTRAs' lag
 balanced between the cold and hot ends, and the mismatch spread halved. The datasheet and the design
