@@ -230,7 +230,7 @@ table and the datasheet:
 | Configuration | Kind | Holds |
 |---|---|---|
 | `signoff/paltra.toml` | models | every locked row at tt, ss_cold and ff_hot, the model bench, the OTRA budgets, the passive-temperature rows, the kick stretch row, the planted bank fault and the planted Rb fault that the model row catches |
-| `signoff/crossings.toml` | models | the filter's rows, named by the project, at ss_lowrc_cold and ff_highrc_hot |
+| `signoff/crossings.toml` | models | the filter's rows, named by the project, at ss_lowrc_cold and ff_highrc_hot, and its ac rows also at ss_lowrc_cold at 1.98 V and ff_highrc_hot at 1.62 V |
 | `signoff/otra.toml` | analog | the drawn OTRA: DRC, LVS, extraction, its locked phase-margin row and the planted layout fault |
 | `signoff/otra_dc.toml` | models | the OTRA's headroom and reference current on the schematic, at all five corners |
 
