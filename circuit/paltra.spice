@@ -108,8 +108,8 @@ xc1e n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc1f n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc1g n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 xc1h n1 fb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
-* The lead capacitance on n1 is MIM. Accumulated PMOS gate here grew 2 to 3% with vcm from 1.62 to 1.98 V
-* and widened the band with the supply. MIM follows the capacitor corner instead, so the band falls with
+* The lead capacitance on n1 is MIM, because accumulated PMOS gate gains 2 to 3% with vcm over the supply
+* range and would widen the band with the supply. MIM follows the capacitor corner, so the band falls with
 * code at low C and rises at high C, and the widest and narrowest codes of the window are both code 0.
 xclead1a n1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ lead unit, 0.2 pF
 xclead1b n1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ unit
